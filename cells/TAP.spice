@@ -1,0 +1,3 @@
+* TAP: well and substrate ties, no devices
+.subckt TAP VGND VPWR
+.ends TAP

@@ -1,0 +1,3 @@
+// TAP: well and substrate ties
+module TAP ();
+endmodule

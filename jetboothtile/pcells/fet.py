@@ -1,0 +1,70 @@
+"""Fingered MOSFET"""
+
+import math
+
+from ..tech import GATE_LENGTH, MIN_WIDTH, RULES
+
+MIN_PITCH = (GATE_LENGTH + 2 * RULES["licon.gate_space"] + RULES["licon.size"])
+
+
+def licon_rows(y0, width):
+    """Centres of the contacts stacked in one source or drain column."""
+    size = RULES["licon.size"]
+    pitch = size + RULES["licon.space"]
+    margin = RULES["licon.diff_enclosure_end"]
+    count = max(1, math.floor((width - 2 * margin + RULES["licon.space"]) / pitch))
+    span = (count - 1) * pitch
+    centre = y0 + width / 2
+    return [centre - span / 2 + i * pitch for i in range(count)]
+
+
+def fet(canvas, kind, x0, y0, width, fingers, pitch=0.68, contacts=None):
+    """Draw a fet whose first source or drain column is centred on x0 and whose diffusion starts at y0.
+
+    Returns the source and drain column centres, the gate centres and the diffusion box.
+    """
+    if kind not in ("n", "p"):
+        raise ValueError(f"fet kind must be 'n' or 'p', not {kind!r}")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers must be a positive integer, not {fingers!r}")
+    if round(width, 3) < MIN_WIDTH:
+        raise ValueError(f"width {width} um is under the {MIN_WIDTH} um that the models cover")
+    if round(pitch, 3) < round(MIN_PITCH, 3):
+        raise ValueError(f"pitch {pitch} um is under the contacted pitch {MIN_PITCH:.3f} um")
+    columns = [x0 + pitch * i for i in range(fingers + 1)]
+    gates = [x0 + pitch * (i + 0.5) for i in range(fingers)]
+    if contacts is None:
+        contacts = [True] * len(columns)
+    if len(contacts) != len(columns):
+        raise ValueError(f"{len(columns)} source and drain columns, {len(contacts)} contact flags")
+
+    half = GATE_LENGTH / 2
+    size = RULES["licon.size"]
+    end = size / 2 + RULES["licon.diff_enclosure_end"]
+    extension = half + RULES["diff.gate_extension"]
+    left = columns[0] - (end if contacts[0] else extension)
+    right = columns[-1] + (end if contacts[-1] else extension)
+    y1 = y0 + width
+    canvas.box("diff", left, y0, right, y1)
+
+    # gates
+    for x in gates:
+        canvas.box("poly", x - half, y0 - RULES["poly.endcap"], x + half, y1 + RULES["poly.endcap"])
+
+    # source and drain contacts
+    rows = licon_rows(y0, width)
+    li_end = RULES["li1.licon_enclosure_end"]
+    for x, contacted in zip(columns, contacts):
+        if not contacted:
+            continue
+        for y in rows:
+            canvas.centred("licon1", x, y, size, size)
+        canvas.box("li1", x - size / 2, rows[0] - size / 2 - li_end, x + size / 2, rows[-1] + size / 2 + li_end)
+
+    # implant and threshold layers
+    grow = RULES["implant.enclosure"]
+    canvas.box("nsdm" if kind == "n" else "psdm", left - grow, y0 - grow, right + grow, y1 + grow)
+    if kind == "n":
+        grow = RULES["lvtn.gate_enclosure"]
+        canvas.box("lvtn", gates[0] - half - grow, y0 - grow, gates[-1] + half + grow, y1 + grow)
+    return {"columns": columns, "gates": gates, "diff": (left, y0, right, y1), "licon_rows": rows}
