@@ -12,7 +12,8 @@ def licon_rows(y0, width):
     size = RULES["licon.size"]
     pitch = size + RULES["licon.space"]
     margin = RULES["licon.diff_enclosure_end"]
-    count = max(1, math.floor((width - 2 * margin + RULES["licon.space"]) / pitch))
+    # round before the floor so that an exact fit is not lost to float error
+    count = max(1, math.floor(round((width - 2 * margin + RULES["licon.space"]) / pitch, 6)))
     span = (count - 1) * pitch
     centre = y0 + width / 2
     return [centre - span / 2 + i * pitch for i in range(count)]

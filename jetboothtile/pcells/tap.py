@@ -21,8 +21,11 @@ def tap(canvas, kind, x1, y1, x2, y2):
     canvas.box("tap", x1, y1, x2, y2)
 
     # contacts in a column
+    # A column narrower than the one-direction enclosure needs that enclosure at its ends instead.
+    if round((width - size) / 2, 3) < long_end:
+        end = long_end
     pitch = size + RULES["licon.space"]
-    count = max(1, math.floor((height - 2 * end + RULES["licon.space"]) / pitch))
+    count = max(1, math.floor(round((height - 2 * end + RULES["licon.space"]) / pitch, 6)))
     xc = (x1 + x2) / 2
     yc = (y1 + y2) / 2
     span = (count - 1) * pitch

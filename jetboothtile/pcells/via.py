@@ -1,9 +1,14 @@
 """Via stack from li1"""
 
+import math
+
 from ..tech import RULES
 
 STACK = ["li1", "met1", "met2", "met3", "met4"]
 CUTS = {"met1": "mcon", "met2": "via", "met3": "via2", "met4": "via3"}
+
+# minimum metal areas in um^2 (the kit's m1.6, m2.6 and m3.6)
+MIN_AREA = {"met1": RULES["met1.area"], "met2": 0.0676, "met3": 0.24}
 
 
 def _pads(top):
@@ -42,5 +47,13 @@ def via_stack(canvas, x, y, top="met1", bottom="li1", horizontal=True):
             w, h = max(w, RULES["li1.width"]), max(h, RULES["li1.width"])
         if name in ("met3", "met4"):
             w, h = max(w, RULES["met3.width"]), max(h, RULES["met3.width"])
+
+        # No wire lands on a pad inside the stack, so it is lengthened to the minimum area itself.
+        if name not in (bottom, top) and w * h < MIN_AREA[name]:
+            if horizontal:
+                w = math.ceil(round(MIN_AREA[name] / h / 0.01, 6)) * 0.01
+            else:
+                h = math.ceil(round(MIN_AREA[name] / w / 0.01, 6)) * 0.01
+        pads[name] = (w, h)
         canvas.centred(name, x, y, w, h)
     return pads

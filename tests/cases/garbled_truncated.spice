@@ -1,0 +1,4 @@
+* Garbled: the subcircuit has no .ends
+.subckt TRUNCATED A Y VGND VNB VPB VPWR
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
