@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS_OUT := build/cells
 LEF_OUT := build/lef/jetboothtile.lef
 
-.PHONY: all cells lef test pytest signoff clean
+.PHONY: all cells lef test pytest signoff corners clean
 
 all: cells
 
@@ -16,13 +16,18 @@ cells:
 lef: cells
 	cp $(LEF_OUT) lef/jetboothtile.lef
 
-test: pytest signoff
+test: pytest signoff corners
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
+# Sign-off of the leaf library at tt and ss
 signoff: cells
 	signoff run signoff/cells.toml
+
+# The same with the cold slow and cold fast corners added
+corners: cells
+	signoff run signoff/corners.toml
 
 clean:
 	rm -rf build

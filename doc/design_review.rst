@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the
+plan. A second review, by reading the plan and the specification, added four cases. Each finding
+below gives its severity, the fix that the plan now carries, and the test or run that covers it. A
+finding whose part is not built yet points at its row in ``signoff/pending``, where the rule stands
+until the part is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Follow-pins in the routed block put VPWR on the met1 rails where every double-height cell
+       has VGND, because pdngen takes a row's rail nets from its orientation alone.
+     - high
+     - Explicit met1 rail stripes, and a flow step that prints each rail's net and height and fails
+       on a mismatch.
+     - Not built yet: ``release:routed-block`` (the rail check's test and lvs of the routed block).
+   * - R2
+     - The CMP42N polarity fault sits in the netlist step, which makes the schematic, the model and
+       the layout alike, so lvs and logic both pass.
+     - high
+     - The netlist step also writes the chain slice, and the fault has two entries, against
+       chain_errors and against exhaustive_mismatches.
+     - Not built yet: ``release:fault-cmp42n-polarity-chain`` and
+       ``release:fault-cmp42n-polarity-exhaustive``.
+   * - R3
+     - About 48,000 transients of a 2,000-transistor netlist for the BOOTH8X8 Liberty against
+       12 minutes of CI.
+     - high
+     - One transient per input, side state and edge, side states ranked by an ngspice screen, the
+       time step validated on one arc, one extracted transient timed before the table sizes are
+       fixed, and a recorded conflict if it still cannot fit.
+     - Not built yet: ``release:BOOTH8X8``; measured in doc/ci_budget.md by the first macro issue.
+   * - R4
+     - Every legal side state at every table point is 39,298 transients a corner.
+     - high
+     - Two-pass search: every legal side state at two table points, the full table only for the
+       slowest state of each arc and edge and any within 5% of it.
+     - Not built yet: ``release:char``.
+   * - R5
+     - An exhaustive chain bench in ngspice is 131,072 vectors, 12 to 22 hours a corner.
+     - high
+     - The slice's model runs exhaustively in Icarus, and ngspice runs a covering set of at most
+       128 vectors.
+     - Not built yet: ``release:bench-chain`` and ``release:bench-exhaustive``.
+   * - R6
+     - The CI budget was unmeasured, left out fault copies, extractions and the kit reference, and
+       ran 170 to 190 minutes on 2 cores.
+     - high
+     - Every CI step prints its elapsed time, and doc/ci_budget.md keeps measured minutes on
+       8 cores and under ``taskset -c 0,1``.
+     - ``.ci/run`` (each step prints its time) and doc/ci_budget.md, for the steps built so far.
+   * - R7
+     - A reduced-swing node on the gate of a pass nfet passed only 23% to 32% of VDD.
+     - medium
+     - A reduced-swing node drives only nfet gates of a pull-down stack (pfet gates of a pull-up
+       stack for the mirror case), never a pass device, and a package test holds every schematic
+       to it.
+     - tests/test_schematic_rule.py on every schematic in cells/, with breaking schematics in
+       tests/cases/; the swing rows wait for ``release:bench-swing``.
+   * - R8
+     - Slews scaled by 1/0.6 would be 67% off what sign-off measures.
+     - high
+     - Plain 20% to 80% times with slew_derate_from_library 1.0, and an input ramp of 0 to 100% in
+       s / 0.6.
+     - Not built yet: ``release:char``.
+   * - R9
+     - BSEL fights with both selects high, and its select node floats with Z low.
+     - high
+     - BSEL's legal setting, ZN-gated nfets that hold the select node and the node behind the Z
+       gate at VGND, and leakage states with Z low and A unequal to AM.
+     - Not built yet: ``release:BSEL``.
+   * - R10
+     - Row i's correction bit had no free place in column 2i.
+     - medium
+     - BENC at the left end of its row, and the correction BSEL of row i in row i + 1 at
+       column 2i.
+     - Not built yet: ``release:floorplan`` and ``release:BOOTH8X8``.
+   * - R11
+     - The lowest partial-product row needs 11 met2 tracks where 8 were planned.
+     - medium
+     - The column pitch starts at 12 sites, and the tiler checks each track assignment.
+     - Not built yet: ``release:floorplan``.
+   * - R12
+     - The cold slow corner gives the lowest single-threshold level but was not judged.
+     - medium
+     - ``make corners`` adds ss_n40C_1v60 and ff_n40C_1v95, and the swing bench prints its sample
+       time.
+     - signoff/corners.toml, run by ``make corners`` and by ``make test``; its swing rows wait for
+       ``release:bench-swing``.
+   * - R13
+     - Smaller findings: the race bench's length, the template's layer list, an unmapped kit
+       reference, and next-release parts under ``release:`` keys.
+     - low
+     - Fewer race vectors on BOOTH8X8, implants and npc in the template, ABC's delay script,
+       ``next:`` rows.
+     - The template draws nsdm, psdm, lvtn and npc, so lvs of FA_X1 and BENC in cells.toml
+       extracts their devices; ``release:bench-race`` and ``release:kitref`` for the rest; the
+       ``next:`` rows stand in signoff/pending.
+
+Second review
+-------------
+
+Each case was found by reading the plan and the specification, and all four hold for the plan as
+written. None of their parts exists yet except the corner configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - Case
+     - What holds
+     - Status
+     - Where
+   * - 1
+     - BSEL's legal select states are (X, X2, Z, ZN) = 0001, 1010 and 0110. Any two differ in at
+       least two pins, so a single select pin can never switch inside the legal set, and a
+       characteriser held to that set finds no arc from X, X2, Z or ZN. The Z-to-TG path would be
+       untimed.
+     - not built yet, listed
+     - ``release:BSEL``: select arcs are steps between two legal states with every changing pin
+       ramped together, and a pin with no arc to PP fails.
+   * - 2
+     - When the row changes from X2 to X with A = 1 and AM = 0, BSEL's select node charges through
+       the transmission gate from the driver of A, which the Liberty arcs cannot show.
+     - not built yet, listed
+     - ``release:BSEL``: a static inverter on A and on AM inside BSEL, with the inner XOR made an
+       XNOR.
+   * - 3
+     - The race bench runs each design on its own slowest-path vectors, so a weaker search for the
+       macro's slow path can give a better speed-up.
+     - not built yet, listed
+     - ``release:bench-race``: both netlists run the union of both designs' slow vectors and the
+       random pairs.
+   * - 4
+     - The locked limits hold tt and ss at 100 C only, and ``make corners`` was not part of
+       ``make test``, so a cell that misses the swing limit at ss -40 C would leave CI green.
+     - fixed for the built cells
+     - ``make test`` runs signoff/corners.toml, which adds ss_n40C_1v60 and ff_n40C_1v95 to the
+       cells' configuration; its swing rows are listed until the swing bench exists.
