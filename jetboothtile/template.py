@@ -32,6 +32,10 @@ BAND_OVERHANG = 0.19
 TAP_PSDM_TOP = 0.725
 TAP_NSDM_HALF = 0.27
 
+# contact centres that keep source and drain li1 one space from the rail li1
+LICON_LOWEST = LI_RAIL_WIDTH / 2 + RULES["li1.space"] + RULES["li1.licon_enclosure_end"] + RULES["licon.size"] / 2
+LICON_HIGHEST = ROW - LICON_LOWEST
+
 # one contacted gate pitch is two track pitches
 PITCH = 2 * GRID
 
@@ -62,6 +66,7 @@ class Cell:
         self.halves = (base, base.mirrored(HEIGHT))
         self.canvas = base
         self.gates = {}
+        self.spans = {}
         self.contacts = set()
         self.joins = set()
         self.pins = {}
@@ -96,9 +101,16 @@ class Cell:
                 raise ValueError(f"{self.name}: pfet width {width} um leaves no room for the gate contacts")
         else:
             raise ValueError(f"{self.name}: kind must be 'n' or 'p'")
+        last = k + 2 * len(gates)
+        for first, end in self.spans.get((half, kind), []):
+            if k <= end + 1 and last >= first - 1:
+                raise ValueError(f"{self.name}: island on columns {k}..{last} of half {half} overlaps "
+                                 f"or touches the one on {first}..{end}")
+        self.spans.setdefault((half, kind), []).append((k, last))
         canvas = self.halves[half]
         contacts = [not net.startswith("~") for net in nets]
-        drawn = fet(canvas, kind, self.x(k), y0, width, len(gates), pitch=PITCH, contacts=contacts)
+        window = (LICON_LOWEST, ROW) if kind == "n" else (0.0, LICON_HIGHEST)
+        drawn = fet(canvas, kind, self.x(k), y0, width, len(gates), pitch=PITCH, contacts=contacts, window=window)
         self.has_fets = True
 
         # supply straps to the rails
@@ -182,6 +194,12 @@ class Cell:
 
     def _poly(self):
         half_length = RULES["poly.width"] / 2
+        reach = RULES["licon.size"] / 2 + RULES["licon.poly_diff_space"]
+        for half, k, j in self.contacts:
+            for kind, _, y0, y1 in self.gates[(half, k)]:
+                if round(track(j) + reach, 3) > y0 and round(track(j) - reach, 3) < y1:
+                    raise ValueError(f"{self.name}: the gate contact on track {j} of column {k} lies within "
+                                     f"{RULES['licon.poly_diff_space']} um of its {kind}fet's diffusion")
         spans = {}
         for (half, k), gates in self.gates.items():
             nets = {gate for _, gate, _, _ in gates}

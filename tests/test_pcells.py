@@ -88,8 +88,8 @@ def test_fet_contact_flags_must_match_columns():
 
 @pytest.mark.parametrize("kind, width, fingers, rows", [
     ("n", 0.42, 1, 1),
-    ("n", 0.62, 2, 1),
-    ("n", 0.63, 2, 2),
+    ("n", 0.58, 2, 1),
+    ("n", 0.59, 2, 2),
     ("p", 0.97, 3, 3),
     ("p", 1.0, 1, 3),
     ("p", 1.31, 2, 4),

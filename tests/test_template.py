@@ -129,7 +129,6 @@ def test_shape_past_the_cell_side_is_refused():
         cell.finish()
 
 
-@pytest.mark.xfail(strict=True, reason="template.contact() does not check the pfet width for track 4")
 def test_contact_on_track_4_beside_a_wide_pfet_is_refused():
     cell = blank()
     cell.island(0, "n", 1, ["VGND", "Y"], ["A"], 0.42)
@@ -139,7 +138,6 @@ def test_contact_on_track_4_beside_a_wide_pfet_is_refused():
         cell.finish()
 
 
-@pytest.mark.xfail(strict=True, reason="template.island() does not check a column shared by two islands")
 def test_island_starting_on_the_last_column_of_another_is_refused():
     cell = blank(sites=8)
     cell.island(0, "n", 1, ["VGND", "Y", "Z"], ["A", "B"], 0.42)
@@ -161,19 +159,16 @@ def test_contact_on_track_4_beside_a_narrow_pfet_keeps_its_spacing():
     assert gate_contacts.separation_check(diff, dbu(RULES["licon.poly_diff_space"])).is_empty()
 
 
-SQUEEZED = "template: at these widths the contacts sit so near the rail that S/D li1 is 0.16 um from the rail li1"
-
-
 @pytest.mark.parametrize("kind, width", [
     ("n", 0.42), ("n", 0.62),
-    pytest.param("n", 0.63, marks=pytest.mark.xfail(strict=True, reason=SQUEEZED)),
-    pytest.param("n", 0.68, marks=pytest.mark.xfail(strict=True, reason=SQUEEZED)),
+    ("n", 0.63),
+    ("n", 0.68),
     ("p", 0.42), ("p", 0.62),
-    pytest.param("p", 0.63, marks=pytest.mark.xfail(strict=True, reason=SQUEEZED)),
-    pytest.param("p", 0.70, marks=pytest.mark.xfail(strict=True, reason=SQUEEZED)),
+    ("p", 0.63),
+    ("p", 0.70),
     ("p", 0.71), ("p", 0.96),
-    pytest.param("p", 0.97, marks=pytest.mark.xfail(strict=True, reason=SQUEEZED)),
-    pytest.param("p", 1.02, marks=pytest.mark.xfail(strict=True, reason=SQUEEZED)),
+    ("p", 0.97),
+    ("p", 1.02),
 ])
 def test_signal_diffusion_li1_keeps_its_space_from_the_rails(kind, width):
     cell = blank()
@@ -270,3 +265,10 @@ def test_registered_cell_frame(name):
     sites = round(cell.bbox_per_layer(layout.layer(*LAYERS["prBoundary"])).width() / dbu(SITE_WIDTH))
     check_frame(layout, cell, sites)
     check_pins(layout, cell, module.PORTS)
+
+
+def test_island_two_columns_after_another_is_drawn():
+    cell = blank(sites=8)
+    cell.island(0, "n", 1, ["VGND", "Y", "Z"], ["A", "B"], 0.42)
+    cell.island(0, "n", 7, ["W", "VGND"], ["C"], 0.42)
+    cell.finish()

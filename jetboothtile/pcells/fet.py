@@ -7,19 +7,27 @@ from ..tech import GATE_LENGTH, MIN_WIDTH, RULES
 MIN_PITCH = (GATE_LENGTH + 2 * RULES["licon.gate_space"] + RULES["licon.size"])
 
 
-def licon_rows(y0, width):
-    """Centres of the contacts stacked in one source or drain column."""
+def licon_rows(y0, width, window=None):
+    """Centres of the contacts stacked in one source or drain column.
+
+    window (low, high) bounds the contact centres further, to keep the li1 over them clear of a rail.
+    """
     size = RULES["licon.size"]
     pitch = size + RULES["licon.space"]
-    margin = RULES["licon.diff_enclosure_end"]
+    margin = RULES["licon.diff_enclosure"] + size / 2
+    low, high = y0 + margin, y0 + width - margin
+    if window is not None:
+        low, high = max(low, window[0]), min(high, window[1])
+    if round(high - low, 6) < 0:
+        raise ValueError(f"no room for a contact in a diffusion {width} um wide")
     # round before the floor so that an exact fit is not lost to float error
-    count = max(1, math.floor(round((width - 2 * margin + RULES["licon.space"]) / pitch, 6)))
+    count = 1 + math.floor(round((high - low) / pitch, 6))
     span = (count - 1) * pitch
-    centre = y0 + width / 2
+    centre = (low + high) / 2
     return [centre - span / 2 + i * pitch for i in range(count)]
 
 
-def fet(canvas, kind, x0, y0, width, fingers, pitch=0.68, contacts=None):
+def fet(canvas, kind, x0, y0, width, fingers, pitch=0.68, contacts=None, window=None):
     """Draw a fet whose first source or drain column is centred on x0 and whose diffusion starts at y0.
 
     Returns the source and drain column centres, the gate centres and the diffusion box.
@@ -53,7 +61,7 @@ def fet(canvas, kind, x0, y0, width, fingers, pitch=0.68, contacts=None):
         canvas.box("poly", x - half, y0 - RULES["poly.endcap"], x + half, y1 + RULES["poly.endcap"])
 
     # source and drain contacts
-    rows = licon_rows(y0, width)
+    rows = licon_rows(y0, width, window)
     li_end = RULES["li1.licon_enclosure_end"]
     for x, contacted in zip(columns, contacts):
         if not contacted:
