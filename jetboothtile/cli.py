@@ -22,13 +22,18 @@ def _cells(args):
         raise SystemExit(f"jetboothtile: unknown cell {', '.join(unknown)} (cells: {', '.join(CELLS)})")
     out = os.path.abspath(args.out)
     lef = os.path.abspath(args.lef) if args.lef else None
-    for folder in [out] + ([os.path.dirname(lef)] if lef else []):
+    folders = [out] + ([os.path.dirname(lef)] if lef else [])
+    for folder in folders:
+        parent = folder
+        while not os.path.exists(parent):
+            parent = os.path.dirname(parent)
+        if not os.path.isdir(parent) or not os.access(parent, os.W_OK):
+            raise SystemExit(f"jetboothtile: cannot write to {folder}")
+    for folder in folders:
         try:
             os.makedirs(folder, exist_ok=True)
         except OSError as error:
             raise SystemExit(f"jetboothtile: cannot make {folder}: {error.strerror}")
-        if not os.access(folder, os.W_OK):
-            raise SystemExit(f"jetboothtile: cannot write to {folder}")
 
     # draw into a scratch folder, then move the finished files in place
     start = time.monotonic()

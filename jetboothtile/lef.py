@@ -57,6 +57,9 @@ def macro(layout, cell, ports, site=SITE, welltap=False):
     if width % round(SITE_WIDTH / DBU):
         raise ValueError(f"{cell.name}: outline width {width * DBU} um is not a whole number of sites")
     grouped = net_shapes(layout, cell)
+    shorted = [name for name in grouped if name and "," in name]
+    if shorted:
+        raise ValueError(f"{cell.name}: labels {' and '.join(shorted)} share one net")
     missing = [name for name, _ in ports if name not in grouped and name not in ("VPB", "VNB")]
     if missing:
         raise ValueError(f"{cell.name}: no labelled metal for ports {', '.join(missing)}")

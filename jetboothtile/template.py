@@ -36,6 +36,8 @@ TAP_NSDM_HALF = 0.27
 LICON_LOWEST = LI_RAIL_WIDTH / 2 + RULES["li1.space"] + RULES["li1.licon_enclosure_end"] + RULES["licon.size"] / 2
 LICON_HIGHEST = ROW - LICON_LOWEST
 
+SUPPLY_PORTS = ("VPWR", "VGND", "VPB", "VNB")
+
 # one contacted gate pitch is two track pitches
 PITCH = 2 * GRID
 
@@ -187,6 +189,9 @@ class Cell:
 
     # frame
     def finish(self):
+        unpinned = [net for net in self.ports if net not in SUPPLY_PORTS and net not in self.pins]
+        if unpinned:
+            raise ValueError(f"{self.name}: ports {', '.join(unpinned)} have no pin")
         self._poly()
         self._frame()
         self._check()
@@ -264,7 +269,12 @@ class Cell:
                 half.box("npc", 0, track(j) - NPC_HALF, width, track(j) + NPC_HALF)
 
     def _check(self):
-        """Keep every drawn shape within the cell's sides."""
+        """Keep every drawn shape within the cell's sides, and every pin on li1."""
+        wires = db.Region(self.cell.shapes(self.canvas.layer("li1"))).merged()
+        pins = db.Region(self.cell.shapes(self.canvas.layer("li1.pin")))
+        bare = pins - wires
+        if not bare.is_empty():
+            raise ValueError(f"{self.name}: a pin has no li1 under it at {bare.bbox()}")
         for layer in ("diff", "tap", "poly", "li1", "mcon", "met1", "npc", "lvtn", "nsdm", "psdm"):
             region = db.Region(self.cell.shapes(self.canvas.layer(layer)))
             if region.is_empty():

@@ -43,7 +43,7 @@ def test_unwritable_lef_fails_and_draws_nothing(tmp_path):
     result = run("cells", "--out", str(out), "--lef", str(blocker / "lef" / "x.lef"))
     assert result.returncode != 0
     assert len(result.stderr.strip().splitlines()) == 1
-    assert not list(out.glob("*.gds"))
+    assert not out.exists()
 
 
 def test_good_run_reports_each_cell_and_writes_gds_and_lef(tmp_path):

@@ -112,9 +112,8 @@ def test_label_on_no_metal_is_refused():
     cell.li(0, (3, 1), (3, 6))
     cell.pin("A", 0, 2, 3)
     cell.pin("Y", 1, 3, 4)
-    drawn = cell.finish()
-    with pytest.raises(ValueError, match="no labelled metal for ports Y"):
-        macro(layout, drawn, INVERTER_PORTS)
+    with pytest.raises(ValueError, match="pin has no li1 under it"):
+        cell.finish()
 
 
 def test_two_ports_shorted_together_are_refused():
@@ -128,7 +127,7 @@ def test_two_ports_shorted_together_are_refused():
     cell.pin("A", 0, 2, 3)
     cell.pin("Y", 0, 3, 4)
     drawn = cell.finish()
-    with pytest.raises(ValueError, match="no labelled metal for ports A, Y"):
+    with pytest.raises(ValueError, match="labels A,Y share one net"):
         macro(layout, drawn, INVERTER_PORTS)
 
 

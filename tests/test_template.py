@@ -6,13 +6,13 @@ import pytest
 from conftest import INVERTER_PORTS, inverter_cell, new_layout
 from jetboothtile.cells import CELLS
 from jetboothtile.tech import LAYERS, RULES, dbu
-from jetboothtile.template import HEIGHT, ROW, SITE_WIDTH, Cell
+from jetboothtile.template import HEIGHT, ROW, SITE_WIDTH, SUPPLY_PORTS, Cell
 
 PORTS = [port for port, _ in INVERTER_PORTS]
 SUPPLY_PORTS = {"VPWR", "VGND", "VPB", "VNB"}
 
 
-def blank(sites=4, ports=PORTS):
+def blank(sites=4, ports=SUPPLY_PORTS):
     return Cell(new_layout(), "T", sites, ports)
 
 
@@ -272,3 +272,12 @@ def test_island_two_columns_after_another_is_drawn():
     cell.island(0, "n", 1, ["VGND", "Y", "Z"], ["A", "B"], 0.42)
     cell.island(0, "n", 7, ["W", "VGND"], ["C"], 0.42)
     cell.finish()
+
+
+def test_port_without_a_pin_is_refused():
+    cell = blank(ports=PORTS)
+    cell.island(0, "n", 1, ["VGND", "Y"], ["A"], 0.42)
+    cell.contact(0, 2)
+    cell.pin("A", 0, 2, 3)
+    with pytest.raises(ValueError, match="ports Y have no pin"):
+        cell.finish()
