@@ -1,5 +1,5 @@
 """Leaf cells, one module each"""
 
-from . import tap
+from . import fa_x1, tap
 
-CELLS = {module.NAME: module for module in (tap,)}
+CELLS = {module.NAME: module for module in (tap, fa_x1)}
