@@ -16,7 +16,6 @@ PORTS = [
 ]
 SITES = 14
 NFET_WIDTH = 0.42
-# Keep pfets out of 0.63 to 0.70 um, where the upper contact's li1 comes within 0.17 um of the VPWR rail.
 PFET_WIDTH = 0.72
 
 CARRY_GATES = ["A", "B", "A", "CIN", "B", "cout_n"]
