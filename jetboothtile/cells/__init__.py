@@ -1,5 +1,5 @@
 """Leaf cells, one module each"""
 
-from . import tap
+from . import benc, tap
 
-CELLS = {module.NAME: module for module in (tap,)}
+CELLS = {module.NAME: module for module in (benc, tap)}
