@@ -7,7 +7,9 @@ PORTS = [("B2", "INPUT"), ("B1", "INPUT"), ("B0", "INPUT"), ("NEG", "OUTPUT"), (
          ("Z", "OUTPUT"), ("ZN", "OUTPUT"), ("VGND", "INOUT"), ("VNB", "INOUT"), ("VPB", "INOUT"), ("VPWR", "INOUT")]
 SITES = 23
 
-# widths in um
+# Widths in um. Keep nfets at or below 0.62 um and pfets at or below 0.62 um or within 0.71 to 0.96 um,
+# because other widths bring the drain li1 within 0.17 um of the rail li1 or the pfet too close to the
+# track 3 poly contacts.
 PASS_N, PASS_P = 0.52, 0.78
 LOGIC_N, LOGIC_P = 0.62, 0.96
 
@@ -16,7 +18,7 @@ UPRIGHT = "upright"
 
 # half, kind, first column, source and drain nets, gate nets, width
 ISLANDS = [
-    # lower half, B0 steering and static gates
+    # lower half: B0 steering, z_n, Z, ZN, p and z_p
     (0, "n", 1, ["B1", "x_n", "B0"], ["B0", "B1"], PASS_N),
     (0, "p", 1, ["VPWR", "b0_n", "x_n", "B1"], ["B0", "B1", "b0_n"], PASS_P),
     (0, "n", 7, ["b0_n", "VGND", "z_n", "VGND", "Z", "VGND", "ZN", "VGND", "p"],
@@ -26,7 +28,7 @@ ISLANDS = [
     (0, "n", 25, ["VGND", "~zps", "z_p"], ["x_n", "qn"], LOGIC_N),
     (0, "p", 25, ["VPWR", "z_p", "VPWR"], ["x_n", "qn"], LOGIC_P),
 
-    # upper half, B2 steering and drivers
+    # upper half: B2 steering, x2_n, X2, NEG, X and q
     (1, "n", 1, ["B1", "qn", "B2"], ["B2", "B1"], PASS_N),
     (1, "p", 1, ["VPWR", "b2_n", "qn", "B1"], ["B2", "B1", "b2_n"], PASS_P),
     (1, "n", 7, ["b2_n", "VGND", "~x2s", "x2_n"], ["B2", "q", "x_n"], LOGIC_N),
