@@ -1,5 +1,5 @@
 """Leaf cells, one module each"""
 
-from . import fa_x1, tap
+from . import benc, fa_x1, tap
 
-CELLS = {module.NAME: module for module in (tap, fa_x1)}
+CELLS = {module.NAME: module for module in (tap, fa_x1, benc)}
