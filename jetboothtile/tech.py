@@ -60,6 +60,7 @@ RULES = {
     "licon.poly_enclosure": 0.05,
     "licon.poly_enclosure_end": 0.08,
     "licon.poly_diff_space": 0.19,
+    "licon.poly_pdiff_space": 0.235,
     "npc.licon_enclosure": 0.10,
     "li1.width": 0.17,
     "li1.space": 0.17,

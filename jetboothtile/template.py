@@ -18,7 +18,8 @@ LI_RAIL_WIDTH = 0.17
 NDIFF_BOTTOM = 0.235
 PDIFF_TOP = ROW - 0.235
 NDIFF_MAX_TOP = 0.915
-PDIFF_MIN_BOTTOM = 1.465
+# Magic keeps a poly contact 0.235 um from p diffusion (licon.9 with psdm.5a), more than from n diffusion.
+PDIFF_MIN_BOTTOM = 1.51
 
 # bands, lower half
 NWELL_BOTTOM = 1.305
@@ -199,12 +200,13 @@ class Cell:
 
     def _poly(self):
         half_length = RULES["poly.width"] / 2
-        reach = RULES["licon.size"] / 2 + RULES["licon.poly_diff_space"]
         for half, k, j in self.contacts:
             for kind, _, y0, y1 in self.gates[(half, k)]:
+                space = RULES["licon.poly_diff_space" if kind == "n" else "licon.poly_pdiff_space"]
+                reach = RULES["licon.size"] / 2 + space
                 if round(track(j) + reach, 3) > y0 and round(track(j) - reach, 3) < y1:
                     raise ValueError(f"{self.name}: the gate contact on track {j} of column {k} lies within "
-                                     f"{RULES['licon.poly_diff_space']} um of its {kind}fet's diffusion")
+                                     f"{space} um of its {kind}fet's diffusion")
         spans = {}
         for (half, k), gates in self.gates.items():
             nets = {gate for _, gate, _, _ in gates}

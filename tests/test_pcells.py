@@ -283,3 +283,18 @@ def test_canvas_mirror_flips_y():
     canvas.box("met1", 0, 0, 1, 0.5)
     (box,) = boxes(canvas, "met1")
     assert box == db.Box(0, dbu(4.94), dbu(1), dbu(5.44))
+
+
+def test_fet_width_off_the_grid_is_refused():
+    with pytest.raises(ValueError, match="grid"):
+        fet(new_canvas(), "n", 0.5, 0.5, 0.4225, 1)
+
+
+def test_fet_contacts_of_an_odd_width_stay_on_the_grid():
+    canvas = new_canvas()
+    drawn = fet(canvas, "p", 0.5, 1.51, 0.975, 1)
+    assert len(drawn["licon_rows"]) == 3
+    for licon in boxes(canvas, "licon1"):
+        assert licon.bottom % 5 == 0 and licon.top % 5 == 0
+    rows = sorted(drawn["licon_rows"])
+    assert round(rows[1] - rows[0], 3) == 0.34

@@ -58,8 +58,13 @@ def test_pfet_too_wide_for_the_gate_contacts_is_refused():
 
 def test_widest_pfet_is_drawn():
     cell = blank()
-    cell.island(1, "p", 1, ["VPWR", "Y"], ["A"], 1.02)
+    cell.island(1, "p", 1, ["VPWR", "Y"], ["A"], 0.975)
     cell.finish()
+
+
+def test_pfet_too_wide_for_the_gate_contacts_is_refused():
+    with pytest.raises(ValueError, match="no room for the gate contacts"):
+        blank().island(0, "p", 1, ["VPWR", "Y"], ["A"], 0.98)
 
 
 def test_island_under_the_model_width_is_refused():
@@ -132,8 +137,8 @@ def test_shape_past_the_cell_side_is_refused():
 def test_contact_on_track_4_beside_a_wide_pfet_is_refused():
     cell = blank()
     cell.island(0, "n", 1, ["VGND", "Y"], ["A"], 0.42)
-    cell.island(0, "p", 1, ["VPWR", "Y"], ["A"], 0.69)
-    with pytest.raises(ValueError):
+    cell.island(0, "p", 1, ["VPWR", "Y"], ["A"], 0.64)
+    with pytest.raises(ValueError, match="lies within"):
         cell.contact(0, 2, 4)
         cell.finish()
 
@@ -149,14 +154,14 @@ def test_island_starting_on_the_last_column_of_another_is_refused():
 def test_contact_on_track_4_beside_a_narrow_pfet_keeps_its_spacing():
     cell = blank()
     cell.island(0, "n", 1, ["VGND", "Y"], ["A"], 0.42)
-    cell.island(0, "p", 1, ["VPWR", "Y"], ["A"], 0.68)
+    cell.island(0, "p", 1, ["VPWR", "Y"], ["A"], 0.635)
     cell.contact(0, 2, 4)
     drawn = cell.finish()
     layout = cell.layout
     gate_contacts = region(layout, drawn, "licon1") & region(layout, drawn, "npc")
     diff = region(layout, drawn, "diff")
     assert not gate_contacts.is_empty()
-    assert gate_contacts.separation_check(diff, dbu(RULES["licon.poly_diff_space"])).is_empty()
+    assert gate_contacts.separation_check(diff, dbu(RULES["licon.poly_pdiff_space"])).is_empty()
 
 
 @pytest.mark.parametrize("kind, width", [
@@ -168,7 +173,7 @@ def test_contact_on_track_4_beside_a_narrow_pfet_keeps_its_spacing():
     ("p", 0.70),
     ("p", 0.71), ("p", 0.96),
     ("p", 0.97),
-    ("p", 1.02),
+    ("p", 0.975),
 ])
 def test_signal_diffusion_li1_keeps_its_space_from_the_rails(kind, width):
     cell = blank()

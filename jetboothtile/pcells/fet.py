@@ -1,30 +1,33 @@
 """Fingered MOSFET"""
 
-import math
+from ..tech import DBU, GATE_LENGTH, MIN_WIDTH, RULES, dbu
 
-from ..tech import GATE_LENGTH, MIN_WIDTH, RULES
+# manufacturing grid in database units
+GRID = 5
 
 MIN_PITCH = (GATE_LENGTH + 2 * RULES["licon.gate_space"] + RULES["licon.size"])
 
 
 def licon_rows(y0, width, window=None):
-    """Centres of the contacts stacked in one source or drain column.
+    """Centres of the contacts stacked in one source or drain column, on the 5 nm grid.
 
     window (low, high) bounds the contact centres further, to keep the li1 over them clear of a rail.
     """
-    size = RULES["licon.size"]
-    pitch = size + RULES["licon.space"]
-    margin = RULES["licon.diff_enclosure"] + size / 2
-    low, high = y0 + margin, y0 + width - margin
+    size = dbu(RULES["licon.size"])
+    pitch = size + dbu(RULES["licon.space"])
+    margin = dbu(RULES["licon.diff_enclosure"]) + size // 2
+    low, high = dbu(y0) + margin, dbu(y0 + width) - margin
     if window is not None:
-        low, high = max(low, window[0]), min(high, window[1])
-    if round(high - low, 6) < 0:
+        low, high = max(low, dbu(window[0])), min(high, dbu(window[1]))
+    if high < low:
         raise ValueError(f"no room for a contact in a diffusion {width} um wide")
-    # round before the floor so that an exact fit is not lost to float error
-    count = 1 + math.floor(round((high - low) / pitch, 6))
+    count = 1 + (high - low) // pitch
     span = (count - 1) * pitch
-    centre = (low + high) / 2
-    return [centre - span / 2 + i * pitch for i in range(count)]
+    first = (low + high - span) // 2
+    first -= first % GRID
+    if first < low:
+        first += GRID
+    return [(first + i * pitch) * DBU for i in range(count)]
 
 
 def fet(canvas, kind, x0, y0, width, fingers, pitch=0.68, contacts=None, window=None):
@@ -38,6 +41,8 @@ def fet(canvas, kind, x0, y0, width, fingers, pitch=0.68, contacts=None, window=
         raise ValueError(f"fingers must be a positive integer, not {fingers!r}")
     if round(width, 3) < MIN_WIDTH:
         raise ValueError(f"width {width} um is under the {MIN_WIDTH} um that the models cover")
+    if dbu(width) % GRID:
+        raise ValueError(f"width {width} um is off the 5 nm grid")
     if round(pitch, 3) < round(MIN_PITCH, 3):
         raise ValueError(f"pitch {pitch} um is under the contacted pitch {MIN_PITCH:.3f} um")
     columns = [x0 + pitch * i for i in range(fingers + 1)]
