@@ -7,9 +7,7 @@ PORTS = [("B2", "INPUT"), ("B1", "INPUT"), ("B0", "INPUT"), ("NEG", "OUTPUT"), (
          ("Z", "OUTPUT"), ("ZN", "OUTPUT"), ("VGND", "INOUT"), ("VNB", "INOUT"), ("VPB", "INOUT"), ("VPWR", "INOUT")]
 SITES = 23
 
-# Widths in um. Keep nfets at or below 0.62 um and pfets at or below 0.62 um or within 0.71 to 0.96 um,
-# because other widths bring the drain li1 within 0.17 um of the rail li1 or the pfet too close to the
-# track 3 poly contacts.
+# widths in um
 PASS_N, PASS_P = 0.52, 0.78
 LOGIC_N, LOGIC_P = 0.62, 0.96
 

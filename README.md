@@ -11,7 +11,20 @@ package on klayout.db, with its own PCells, and use only `sky130_fd_pr__nfet_01v
 
 | cell | function | inputs | outputs | width |
 |---|---|---|---|---|
+| FA_X1 | full adder, static mirror adder with output inverters | A, B, CIN | SUM, COUT | 14 sites (6.44 um) |
+| BENC | radix-4 Booth encoder, pass-transistor XNORs and buffered outputs | B2, B1, B0 | NEG, X, X2, Z, ZN | 23 sites (10.58 um) |
 | TAP | nwell tie to VPWR and substrate tie to VGND | | | 2 sites (0.92 um) |
+
+BENC follows the extended truth table of the radix-4 Booth encoder in CNTFET (its Table 2):
+
+| B2 B1 B0 | NEG | X | X2 | Z | ZN |
+|---|---|---|---|---|---|
+| 000 | 0 | 0 | 0 | 0 | 1 |
+| 001, 010 | 0 | 1 | 0 | 1 | 0 |
+| 011 | 0 | 0 | 1 | 1 | 0 |
+| 100 | 1 | 0 | 1 | 1 | 0 |
+| 101, 110 | 1 | 1 | 0 | 1 | 0 |
+| 111 | 1 | 0 | 0 | 0 | 1 |
 
 The remaining cells of the plan are listed under `release:` in `signoff/pending` until they are built.
 
@@ -26,6 +39,7 @@ no taps, so a row needs a TAP at least every 15 um.
 | rails | met1, 0.48 um wide, on y = 0 (VGND), 2.72 (VPWR) and 5.44 (VGND), over li1 rails |
 | nwell | one region from y = 1.305 to 4.135 um, holding both pfet rows |
 | pins | li1, each with an access point on the 0.34 um track grid (0.17 + 0.34 k in x and y) |
+| devices | nfet_01v8_lvt 0.42 to 0.68 um wide, pfet_01v8 0.42 to 0.975 um, gate pitch 0.68 um |
 | routing | li1 and met1 inside a cell; met2 and above are free for the router |
 
 ## Set-up
