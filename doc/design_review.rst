@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the
-plan. A second review, by reading the plan and the specification, added four cases. Each finding
+The plan's first design review, made before any design work from the requirements and the plan
+alone, gave thirteen findings. A second review, made by reading the plan and the specification,
+added four cases. Each finding
 below gives its severity, the fix that the plan now carries, and the test or run that covers it. A
 finding whose part is not built yet points at its row in ``signoff/pending``, where the rule stands
 until the part is built.

@@ -288,8 +288,7 @@ class Cell:
 
 def tap_cell(layout, name="TAP", sites=2):
     """The well and substrate tie: a ptap under each VGND rail and an ntap under VPWR."""
-    cell = Cell(layout, name, sites, ["VPWR", "VGND"], taps=True)
-    canvas = cell.canvas
+    cell = Cell(layout, name, sites, ["VGND", "VPWR"], taps=True)
     centre = cell.width / 2
     size = RULES["li1.width"]
     for canvas in cell.halves:
