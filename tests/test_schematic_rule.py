@@ -68,8 +68,14 @@ LEGAL = {
 }
 
 
+# Known misses: breaking cases that the rule does not report yet
+MISSED = {
+    "reduced_swing_backdrive.spice": ("A B", {("rs", "XN3")}),
+}
+
+
 def test_every_case_file_is_listed():
-    listed = set(BREAKING) | set(LEGAL) | {path.name for path in CASES.glob("garbled_*.spice")}
+    listed = set(BREAKING) | set(LEGAL) | set(MISSED) | {path.name for path in CASES.glob("garbled_*.spice")}
     assert {path.name for path in CASES.glob("*.spice")} == listed
 
 
@@ -80,6 +86,18 @@ def test_breaking_case_is_reported(name):
     found = schematic.violations(subckt, inputs.split())
     for violation in found:
         print(violation)
+    reported = {(violation.net, violation.device) for violation in found}
+    assert expected <= reported
+
+
+# A channel from a reduced node to a restored net is taken as the node's pull-up, so the rule
+# cannot tell it from the node driving a pass device into that net.
+@pytest.mark.xfail(strict=True, reason="miss: the rule cannot see the direction of a pass channel")
+@pytest.mark.parametrize("name", sorted(MISSED))
+def test_missed_breaking_case_is_reported(name):
+    inputs, expected = MISSED[name]
+    (subckt,) = schematic.read(CASES / name).values()
+    found = schematic.violations(subckt, inputs.split())
     reported = {(violation.net, violation.device) for violation in found}
     assert expected <= reported
 
