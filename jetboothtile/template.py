@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .pcells import Canvas, fet, tap
+from .pcells import Canvas, fet, tap, via_stack
 from .tech import RULES, dbu
 
 SITE = "jbtdbl"
@@ -168,14 +168,7 @@ class Cell:
 
     def mcon(self, half, k, j, horizontal=True):
         """Drop from li1 to met1 at column k, track j, with the met1 pad along the wire."""
-        canvas = self.halves[half]
-        size = RULES["mcon.size"]
-        side, end = RULES["met1.mcon_enclosure"], RULES["met1.mcon_enclosure_end"]
-        x, y = self.x(k), track(j)
-        canvas.centred("mcon", x, y, size, size)
-        w = size + 2 * (end if horizontal else side)
-        h = size + 2 * (side if horizontal else end)
-        canvas.centred("met1", x, y, w, h)
+        via_stack(self.halves[half], self.x(k), track(j), top="met1", horizontal=horizontal)
 
     def pin(self, net, half, k, j):
         """Mark the li1 at column k, track j as the access point of port net."""

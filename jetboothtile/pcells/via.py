@@ -8,7 +8,7 @@ STACK = ["li1", "met1", "met2", "met3", "met4"]
 CUTS = {"met1": "mcon", "met2": "via", "met3": "via2", "met4": "via3"}
 
 # minimum metal areas in um^2 (the kit's m1.6, m2.6 and m3.6)
-MIN_AREA = {"met1": RULES["met1.area"], "met2": 0.0676, "met3": 0.24}
+MIN_AREA = {name: RULES[name + ".area"] for name in ("met1", "met2", "met3")}
 
 
 def _pads(top):
