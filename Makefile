@@ -1,18 +1,51 @@
 # jetboothtile build and test
 
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
+ENVIRONMENT := $(VENV)/installed
 CELLS_OUT := build/cells
 LEF_OUT := build/lef/jetboothtile.lef
 
 # run a step and print its elapsed time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all cells lef test pytest signoff corners clean
+.PHONY: all environment python-check cells lef test pytest signoff corners clean
 
 all: cells
 
+# Python environment with the package and its test tools
+environment: $(ENVIRONMENT)
+
+# Refuse an interpreter older than the package needs
+python-check:
+	@version=$$($(BASE_PYTHON) -c 'import sys; print(*sys.version_info[:2])' 2>/dev/null) \
+	    || { echo "cannot run $(BASE_PYTHON): install Python 3.11 or newer, or name one with BASE_PYTHON=" >&2; exit 1; }; \
+	set -- $$version; \
+	case "$$#:$$1:$$2" in \
+	    2:*[!0-9]*:* | 2:*:*[!0-9]* | 2::* | 2:*: ) garbled=yes ;; \
+	    2:*) garbled=no ;; \
+	    *) garbled=yes ;; \
+	esac; \
+	if [ $$garbled = yes ]; then echo "$(BASE_PYTHON) gave no version: '$$version'" >&2; exit 1; fi; \
+	if [ "$$1" -lt 3 ] || { [ "$$1" -eq 3 ] && [ "$$2" -lt 11 ]; }; then \
+	    echo "$(BASE_PYTHON) is Python $$1.$$2, and the package needs 3.11 or newer" >&2; exit 1; \
+	fi
+
+# Create the environment on first use, and mark it ready only after the install
+$(ENVIRONMENT): pyproject.toml
+	@if [ ! -x $(PYTHON) ]; then \
+	    $(MAKE) --no-print-directory python-check || exit 1; \
+	    echo "=== creating the Python environment $(VENV) with $$($(BASE_PYTHON) --version 2>&1), the package and its test tools"; \
+	    $(BASE_PYTHON) -m venv $(VENV) || exit 1; \
+	else \
+	    echo "=== installing the package into $(VENV) again"; \
+	fi
+	@$(PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	@touch $@
+
 # Draw every cell and its library LEF
-cells:
+cells: $(ENVIRONMENT)
 	@$(call timed,draw cells,$(PYTHON) -m jetboothtile.cli cells --out $(CELLS_OUT) --lef $(LEF_OUT))
 
 # Refresh the committed LEF from the drawn layouts
@@ -21,7 +54,7 @@ lef: cells
 
 test: pytest signoff corners
 
-pytest:
+pytest: $(ENVIRONMENT)
 	@$(call timed,pytest,$(PYTHON) -m pytest -v tests)
 
 # Sign-off of the leaf library at tt and ss

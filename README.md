@@ -44,20 +44,32 @@ no taps, so a row needs a TAP at least every 15 um.
 
 ## Set-up
 
-You need the tools that the flow runs, on PATH: `signoff` (the sign-off command, described
-below), Magic, Netgen, ngspice, KLayout, Icarus Verilog and Yosys, with `PDK_ROOT` holding
-sky130A. Python 3.11 with the `klayout` module runs the package. `.ci/run` installs the Debian
-and pip packages into a fresh environment and runs the tests, which is also the easiest way to
-set up a new machine.
+A new machine needs these before the two commands below:
+
+| need | used by |
+|---|---|
+| Debian packages `make`, `python3` (3.11 or newer) with `python3-venv`, `patch`, `rsync` and `git` | `make`, and sign-off's fault copies (`patch`, `git`) |
+| the flow's tools on PATH: `signoff` (the sign-off command, described below), `magic`, `netgen`, `ngspice`, `klayout`, `iverilog` and `yosys` | sign-off, which fails a check whose tool is missing |
+| `PDK_ROOT` naming the folder that holds sky130A | `.ci/run`, which stops without it |
+| access to PyPI on the first `make` | the Python environment |
+
+Nothing else is installed by hand, and HOME may be empty. On first use `make` creates the
+project's Python environment in build/venv from `python3` on PATH, installs the package and its
+test tools there (klayout and pytest, from pyproject.toml), says so in one line, and uses it from
+then on. A change to pyproject.toml installs again into the same environment. You can name
+another interpreter with `make BASE_PYTHON=python3.13`, or another folder with `VENV=`.
 
 ```
 make          # draw every cell: build/cells/CELL.gds and build/lef/jetboothtile.lef
 make test     # package tests, then sign-off of the library at its corners
 ```
 
-`make lef` copies the drawn LEF over the committed lef/jetboothtile.lef after a layout change.
+`.ci/run` installs the Debian packages, checks the tools and then runs exactly these two
+commands. `make lef` copies the drawn LEF over the committed lef/jetboothtile.lef after a layout
+change.
 
-From the shell the package is `jetboothtile`:
+From the shell the package is `jetboothtile`, in build/venv/bin once `make` has run (put that
+folder on PATH, or activate the environment with `. build/venv/bin/activate`):
 
 ```
 jetboothtile cells --out build/cells             # every cell, with progress cell by cell
