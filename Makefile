@@ -22,12 +22,9 @@ python-check:
 	@version=$$($(BASE_PYTHON) -c 'import sys; print(*sys.version_info[:2])' 2>/dev/null) \
 	    || { echo "cannot run $(BASE_PYTHON): install Python 3.11 or newer, or name one with BASE_PYTHON=" >&2; exit 1; }; \
 	set -- $$version; \
-	case "$$#:$$1:$$2" in \
-	    2:*[!0-9]*:* | 2:*:*[!0-9]* | 2::* | 2:*: ) garbled=yes ;; \
-	    2:*) garbled=no ;; \
-	    *) garbled=yes ;; \
-	esac; \
-	if [ $$garbled = yes ]; then echo "$(BASE_PYTHON) gave no version: '$$version'" >&2; exit 1; fi; \
+	if [ $$# -ne 2 ] || ! echo "$$version" | grep -Eqx '[0-9]+ [0-9]+'; then \
+	    echo "$(BASE_PYTHON) gave no version: '$$version'" >&2; exit 1; \
+	fi; \
 	if [ "$$1" -lt 3 ] || { [ "$$1" -eq 3 ] && [ "$$2" -lt 11 ]; }; then \
 	    echo "$(BASE_PYTHON) is Python $$1.$$2, and the package needs 3.11 or newer" >&2; exit 1; \
 	fi

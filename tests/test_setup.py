@@ -35,7 +35,7 @@ def test_old_interpreter_is_refused(tmp_path, version):
     assert "needs 3.11 or newer" in result.stderr
 
 
-@pytest.mark.parametrize("output", ["", "Python 3.11.7", "three eleven", "3 1a", "3 11 7", "3"])
+@pytest.mark.parametrize("output", ["", "Python 3.11.7", "three eleven", "3 1a", "3 11 7", "3", "3 11\n3 11"])
 def test_garbled_version_is_refused(tmp_path, output):
     result = python_check(fake_python(tmp_path, output))
     assert result.returncode != 0
@@ -43,7 +43,7 @@ def test_garbled_version_is_refused(tmp_path, output):
 
 
 def test_missing_interpreter_is_refused(tmp_path):
-    result = python_check(tmp_path / "nokit-python")
+    result = python_check(tmp_path / "missing-python")
     assert result.returncode != 0
     assert "cannot run" in result.stderr
 
