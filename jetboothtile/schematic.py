@@ -26,6 +26,9 @@ its own pull-down stack, or of an nfet whose other side is VPWR, an input or a r
 is how it is pulled up. Every other channel connection passes the node on and is a violation. A
 reduced-swing low net mirrors this with pfets, pull-up stacks and VGND. A signal net that is not an
 input and can neither rise nor fall is reported as undriven.
+
+The swing bench measures the nets that swing_nets returns from the same classification: every
+reduced-swing net with its sense, and every net that drives a gate and is not a port.
 """
 
 import math
@@ -327,8 +330,19 @@ def _reach(seeds, kinds, touching):
     return reached
 
 
-def violations(subckt, inputs):
-    """Reduced-swing rule violations of one subcircuit; inputs are its input port names."""
+@dataclass
+class _Classes:
+    touching: dict
+    gated: dict
+    stacks: dict
+    restored: set
+    signals: list
+    undriven: list
+    reduced: list
+
+
+def _classify(subckt, inputs):
+    """Sort the signal nets of one subcircuit into undriven and reduced-swing (net, kind) pairs."""
     inputs = set(inputs)
     stray = sorted(inputs - set(subckt.ports))
     if stray:
@@ -350,38 +364,74 @@ def violations(subckt, inputs):
     full = {"n": _reach({"VPWR"} | inputs, {"p"}, touching),
             "p": _reach({"VGND"} | inputs, {"n"}, touching)}
 
+    # classify every signal net that is not an input
+    signals = sorted(subckt.nets() - set(SUPPLIES) - set(BODIES.values()) - inputs)
+    undriven = []
+    reduced = []
+    for net in signals:
+        if net not in rises and net not in falls:
+            undriven.append(net)
+            continue
+        for kind, moves in (("n", rises), ("p", falls)):
+            # kind is the device that sets the reduced level: nfets pull up to high, pfets down to low
+            if net in moves and net not in full[kind] and net not in stacks[kind].internal:
+                reduced.append((net, kind))
+    return _Classes(touching, gated, stacks, restored, signals, undriven, reduced)
+
+
+@dataclass(frozen=True)
+class SwingNets:
+    """Nets whose levels the swing bench measures inside one subcircuit."""
+    reduced: tuple
+    gates: tuple
+
+    @property
+    def inner(self):
+        return tuple(sorted({net for net, _ in self.reduced} | set(self.gates)))
+
+
+def swing_nets(subckt, inputs):
+    """Reduced-swing (net, sense) pairs, sense "high" or "low", and the internal nets that drive a gate."""
+    classes = _classify(subckt, inputs)
+    reduced = tuple((net, SENSES[kind]) for net, kind in classes.reduced)
+    ports = set(subckt.ports)
+    gates = tuple(net for net in classes.signals if classes.gated[net] and net not in ports)
+    return SwingNets(reduced, gates)
+
+
+def violations(subckt, inputs):
+    """Reduced-swing rule violations of one subcircuit; inputs are its input port names."""
+    inputs = set(inputs)
+    classes = _classify(subckt, inputs)
+    touching, gated, stacks, restored = classes.touching, classes.gated, classes.stacks, classes.restored
+
     found = set()
 
     def report(net, device, text):
         found.add(Violation(subckt.name, net, device, text))
 
-    # classify every signal net that is not an input
-    signals = subckt.nets() - set(SUPPLIES) - set(BODIES.values()) - inputs
-    for net in sorted(signals):
-        if net not in rises and net not in falls:
-            report(net, "", f"{net} is undriven: no channel joins it to a supply or an input")
-            continue
-        for kind, moves in (("n", rises), ("p", falls)):
-            # kind is the device that sets the reduced level: nfets pull up to high, pfets down to low
-            if net not in moves or net in full[kind] or net in stacks[kind].internal:
-                continue
-            stack = stacks[kind]
-            label = f"{net} is reduced-swing {SENSES[kind]}"
-            if not re.match(r"[A-Za-z]", net):
-                report(net, "", f"{label} and needs a real name")
-            if net in subckt.ports:
-                report(net, "", f"{label} and is a port")
-            for device in gated[net]:
-                if device.kind != kind or device.name not in stack.members:
-                    report(net, device.name,
-                           f"{label} and drives the gate of {device.name}, which is not in a {STACKS[kind]} stack")
-            for device in touching[net]:
-                other = device.other(net)
-                if stack.members.get(device.name) == net:
-                    continue
-                if device.kind == kind and (other == FAR_RAILS[kind] or other in inputs or other in restored):
-                    continue
-                report(net, device.name,
-                       f"{label} and is a source or drain of pass device {device.name} (other side {other})")
-    return sorted(found)
+    # report undriven nets
+    for net in classes.undriven:
+        report(net, "", f"{net} is undriven: no channel joins it to a supply or an input")
 
+    # check each reduced-swing net
+    for net, kind in classes.reduced:
+        stack = stacks[kind]
+        label = f"{net} is reduced-swing {SENSES[kind]}"
+        if not re.match(r"[A-Za-z]", net):
+            report(net, "", f"{label} and needs a real name")
+        if net in subckt.ports:
+            report(net, "", f"{label} and is a port")
+        for device in gated[net]:
+            if device.kind != kind or device.name not in stack.members:
+                report(net, device.name,
+                       f"{label} and drives the gate of {device.name}, which is not in a {STACKS[kind]} stack")
+        for device in touching[net]:
+            other = device.other(net)
+            if stack.members.get(device.name) == net:
+                continue
+            if device.kind == kind and (other == FAR_RAILS[kind] or other in inputs or other in restored):
+                continue
+            report(net, device.name,
+                   f"{label} and is a source or drain of pass device {device.name} (other side {other})")
+    return sorted(found)
