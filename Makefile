@@ -6,11 +6,14 @@ PYTHON := $(VENV)/bin/python
 ENVIRONMENT := $(VENV)/installed
 CELLS_OUT := build/cells
 LEF_OUT := build/lef/jetboothtile.lef
+LIB_OUT := build/lib
+MODELS_OUT := build/verilog
+CORNERS ?= tt,ss
 
 # run a step and print its elapsed time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all environment python-check cells lef test pytest signoff corners clean
+.PHONY: all environment python-check cells lef extract char lib kit-point swing test pytest signoff corners clean
 
 all: cells
 
@@ -49,17 +52,38 @@ cells: $(ENVIRONMENT)
 lef: cells
 	cp $(LEF_OUT) lef/jetboothtile.lef
 
+# Extract every cell, and the kit's full adder for the comparison, as sign-off does
+extract: cells
+	@$(call timed,extract,signoff extract signoff/cells.toml && signoff extract signoff/cells.toml sky130_fd_sc_hd__fa_1)
+
+# Characterise the extracted cells into Liberty and the models' specify blocks
+char: extract
+	@$(call timed,characterise $(CORNERS),$(PYTHON) -m jetboothtile.cli char --corners $(CORNERS) --out $(LIB_OUT) --models $(MODELS_OUT))
+
+# Refresh the committed Liberty and models from the characterisation
+lib: char
+	cp $(LIB_OUT)/*.lib lib/
+	cp $(MODELS_OUT)/*.v cells/
+
+# One arc of the kit's full adder beside the kit's own Liberty
+kit-point: extract
+	@$(call timed,kit point,$(PYTHON) -m jetboothtile.cli kit-point)
+
+# Write the swing bench deck again after a schematic or a cell changes
+swing: $(ENVIRONMENT)
+	$(PYTHON) -m jetboothtile.swing
+
 test: pytest signoff corners
 
-pytest: $(ENVIRONMENT)
+pytest: char kit-point
 	@$(call timed,pytest,$(PYTHON) -m pytest -v tests)
 
 # Sign-off of the leaf library at tt and ss
-signoff: cells
+signoff: cells char
 	@$(call timed,signoff cells.toml,signoff run signoff/cells.toml)
 
 # The same with the cold slow and cold fast corners added
-corners: cells
+corners: cells char
 	@$(call timed,signoff corners.toml,signoff run signoff/corners.toml)
 
 clean:

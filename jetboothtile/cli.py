@@ -9,6 +9,8 @@ import time
 
 import klayout.db as db
 
+from .char import command as char_command
+from .char import kit
 from .lef import write_lef
 from .tech import DBU
 
@@ -70,9 +72,16 @@ def main(argv=None):
     cells.add_argument("--out", default="build/cells", help="folder for CELL.gds (default build/cells)")
     cells.add_argument("--lef", default="build/lef/jetboothtile.lef", help="library LEF to write ('' for none)")
     cells.add_argument("--cell", action="append", help="draw only this cell (repeatable)")
+    char_command.add_parser(commands)
+    kit.add_parser(commands)
     args = parser.parse_args(argv)
     if args.command == "cells":
         return _cells(args)
+    if args.command == "char":
+        from .cells import CELLS
+        return char_command.run(args, CELLS)
+    if args.command == "kit-point":
+        return kit.run(args)
     return 2
 
 

@@ -76,3 +76,36 @@ def test_one_cell_without_lef(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "[1/1] TAP:" in result.stdout
     assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == ["TAP.gds"]
+
+
+# characterisation
+
+def test_char_refuses_an_unknown_corner(tmp_path):
+    result = run("char", "--corners", "tt,nokit", "--out", str(tmp_path / "lib"))
+    assert result.returncode != 0
+    assert "nokit" in result.stderr and len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "lib").exists()
+
+
+def test_char_refuses_an_unknown_cell(tmp_path):
+    result = run("char", "--cell", "nokit", "--out", str(tmp_path / "lib"))
+    assert result.returncode != 0
+    assert "nokit" in result.stderr and len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "lib").exists()
+
+
+def test_char_without_the_kit_fails(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), PDK_ROOT=str(tmp_path / "nokit"))
+    result = subprocess.run([sys.executable, "-m", "jetboothtile.cli", "char", "--out", str(tmp_path / "lib")],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert "no combined models" in result.stderr
+    assert not (tmp_path / "lib").exists()
+
+
+def test_char_without_a_netlist_fails(tmp_path):
+    result = run("char", "--corners", "tt", "--cell", "FA_X1", "--extracted", str(tmp_path / "none"),
+                 "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"), "--models", "")
+    assert result.returncode != 0
+    assert "signoff extract" in result.stderr
+    assert not (tmp_path / "lib").exists()

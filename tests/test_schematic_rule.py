@@ -76,7 +76,8 @@ MISSED = {
 
 def test_every_case_file_is_listed():
     listed = set(BREAKING) | set(LEGAL) | set(MISSED) | {path.name for path in CASES.glob("garbled_*.spice")}
-    assert {path.name for path in CASES.glob("*.spice")} == listed
+    # char_* netlists belong to the characteriser's tests
+    assert {path.name for path in CASES.glob("*.spice") if not path.name.startswith("char_")} == listed
 
 
 @pytest.mark.parametrize("name", sorted(BREAKING))

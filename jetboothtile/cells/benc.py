@@ -6,6 +6,27 @@ NAME = "BENC"
 PORTS = [("B2", "INPUT"), ("B1", "INPUT"), ("B0", "INPUT"), ("NEG", "OUTPUT"), ("X", "OUTPUT"), ("X2", "OUTPUT"),
          ("Z", "OUTPUT"), ("ZN", "OUTPUT"), ("VGND", "INOUT"), ("VNB", "INOUT"), ("VPB", "INOUT"), ("VPWR", "INOUT")]
 SITES = 23
+DESCRIPTION = ("Radix-4 Booth encoder: two 6-transistor pass XNORs steer B1 by B0 and by B2, static gates "
+               "form X2 and Z, and each select output has a buffer of two fingers to drive a partial-product "
+               "row.")
+DATASHEET_NOTE = """
+The kit has no Booth encoder, so BENC is set beside xor2_1, the gate at the heart of its X output.
+BENC does more: it makes five outputs, each through a two-finger buffer sized for a partial-product
+row, so it is larger, slower to X and spends more energy than one exclusive or. The B1 input drives
+the sources of both pass XNORs as well as gates, which is why its capacitance is the largest. The
+cell is 23 sites on the first template's 0.68 um gate pitch and is redrawn on the denser template
+in the next issue. Its leakage is that of the low-threshold nfet_01v8_lvt used in every cell.
+"""
+
+# Liberty functions and the output load index in pF (the kit's fa_1 grid, up to 157 fF for a row)
+FUNCTIONS = {
+    "NEG": "B2",
+    "X": "B1^B0",
+    "X2": "(B2^B1) & !(B1^B0)",
+    "Z": "(B1^B0) | (B2^B1)",
+    "ZN": "!((B1^B0) | (B2^B1))",
+}
+LOADS = (0.0005, 0.001302939, 0.003395301, 0.008847744, 0.02305614, 0.06008151, 0.1565651)
 
 # widths in um
 PASS_N, PASS_P = 0.52, 0.78

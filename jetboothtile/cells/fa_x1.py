@@ -15,6 +15,21 @@ PORTS = [
     ("VPWR", "INOUT"),
 ]
 SITES = 14
+DESCRIPTION = ("Full adder: a static mirror adder whose carry and sum nodes are restored by an output inverter "
+               "each. Every node is full swing.")
+DATASHEET_NOTE = """
+FA_X1 is faster than fa_1 at the same point but larger, and it leaks far more. The area comes from
+the first template, which places every gate on a 0.68 um pitch, so the cell is 14 sites where the
+rules allow about 9; the denser template is the next issue. The same pitch gives about twice the
+kit's drain area on every inner node (0.111 against 0.057 um2 in the extracted netlists), which
+adds to the switched charge and so to the energy. Every nfet is the low-threshold nfet_01v8_lvt,
+which the library uses in every cell so that a node pulled up through an nfet keeps half the supply
+at the slow corners, and its off current sets the leakage.
+"""
+
+# Liberty functions and the output load index in pF (the kit's fa_1 grid)
+FUNCTIONS = {"SUM": "(A^B)^CIN", "COUT": "(A&B) | (A&CIN) | (B&CIN)"}
+LOADS = (0.0005, 0.001302939, 0.003395301, 0.008847744, 0.02305614, 0.06008151, 0.1565651)
 NFET_WIDTH = 0.42
 PFET_WIDTH = 0.72
 

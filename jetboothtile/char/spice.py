@@ -1,0 +1,217 @@
+"""ngspice sessions of the characteriser"""
+
+import os
+import re
+import shutil
+import subprocess
+import threading
+from dataclasses import dataclass, field
+
+from .measure import MeasurementError
+
+SUPPLIES = {"VGND": 0.0, "VNB": 0.0}
+POWERED = ("VPWR", "VPB")
+
+# input ramps start here, after the operating point
+START = 50e-12
+
+# a session that runs longer than this many seconds for each point has hung
+SECONDS_PER_POINT = 60
+
+# A tight truncation tolerance, not a short largest step, resolves a fast output edge: with it a
+# 200 ps largest step measured delays and slews within 1.5% of a 1 ps fixed step.
+OPTIONS = "method=gear reltol=1e-4 trtol=0.1 klu"
+LONGEST_STEP = 200e-12
+
+
+class SimulationError(RuntimeError):
+    """An ngspice session that failed or left a point without its output."""
+
+
+@dataclass(frozen=True)
+class Pulse:
+    """One transient: the pin steps away from its side state and back, with the output loaded."""
+
+    pin: str
+    output: str
+    state: tuple
+    slew: float
+    load: float
+    settle: float = field(default=None, compare=False)
+
+    @property
+    def key(self):
+        return (self.pin, self.output, self.state, self.slew, self.load)
+
+    @property
+    def ramp(self):
+        return self.slew / 0.6
+
+    @property
+    def hold(self):
+        """Time after the ramp for the output to settle: the given one, else a generous bound."""
+        if self.settle is not None:
+            return self.settle
+        return 2e-9 + 40e-9 * self.load / 1e-12
+
+
+    @property
+    def second(self):
+        """Start of the return ramp."""
+        return START + self.ramp + self.hold
+
+    @property
+    def stop(self):
+        return self.second + self.ramp + self.hold
+
+
+@dataclass(frozen=True)
+class Leakage:
+    """One operating point of the whole cell at one input state."""
+
+    state: tuple
+
+
+def subckt_ports(netlist, cell):
+    """Port order of the cell's subcircuit in an extracted netlist."""
+    try:
+        with open(netlist) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SimulationError(f"cannot read {netlist}: {error.strerror}; run `signoff extract` first")
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise SimulationError(f"{netlist} defines no subcircuit {cell}")
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+def pwl(points):
+    return "[ " + " ".join(f"{number(time)} {number(level)}" for time, level in points) + " ]"
+
+
+def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs):
+    vdd = corner.vdd
+    lines = [
+        f"* {cell} at {corner.name}, {len(jobs)} points",
+        f".lib {models} {corner.process}",
+        ".option seed=1",
+        f".temp {number(corner.temperature)}",
+        f".include {netlist}",
+        "xdut " + " ".join(port.lower() for port in ports) + f" {cell}",
+    ]
+    for port in ports:
+        if port in SUPPLIES:
+            lines.append(f"v{port.lower()} {port.lower()} 0 {number(SUPPLIES[port])}")
+        elif port in POWERED:
+            lines.append(f"v{port.lower()} {port.lower()} 0 {number(vdd)}")
+    for pin in inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
+    for output in outputs:
+        lines.append(f"c{output.lower()} {output.lower()} 0 1e-18")
+    lines.append(f".option {OPTIONS}")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    saved = [f"v({pin.lower()})" for pin in inputs] + [f"v({output.lower()})" for output in outputs]
+    saved += [f"i(v{pin.lower()})" for pin in inputs] + [f"i(v{port.lower()})" for port in POWERED]
+    lines.append("save " + " ".join(saved))
+
+    for index, job in enumerate(jobs):
+        state = dict(job.state)
+        if isinstance(job, Pulse):
+            for pin in inputs:
+                if pin == job.pin:
+                    low, high = 0.0, vdd
+                    points = [(0, low), (START, low), (START + job.ramp, high), (job.second, high),
+                              (job.second + job.ramp, low), (job.stop, low)]
+                else:
+                    level = vdd * state[pin]
+                    points = [(0, level), (job.stop, level)]
+                lines.append(f"alter @v{pin.lower()}[pwl] = {pwl(points)}")
+            for output in outputs:
+                load = job.load if output == job.output else 1e-18
+                lines.append(f"alter c{output.lower()} = {number(load)}")
+            lines.append(f"tran {number(LONGEST_STEP)} {number(job.stop)}")
+            columns = [f"v({job.pin.lower()})", f"v({job.output.lower()})", f"i(v{job.pin.lower()})"]
+            columns += [f"i(v{port.lower()})" for port in POWERED]
+            lines.append(f"wrdata point{index:04d}.txt " + " ".join(columns))
+        else:
+            for pin in inputs:
+                level = vdd * state[pin]
+                lines.append(f"alter @v{pin.lower()}[pwl] = {pwl([(0, level), (1, level)])}")
+            lines.append("op")
+            lines.append("let leak_current = -(" + " + ".join(f"i(v{port.lower()})" for port in POWERED) + ")")
+            lines.append(f'echo "leakage {index} $&leak_current"')
+        lines.append("destroy all")
+        lines.append(f'echo "point {index} done"')
+    lines += ["quit", ".endc", ".end", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def run_session(folder, deck, points, progress=None):
+    """Run one deck in its folder with one thread; return the leakage lines of its log by point.
+
+    progress, where given, is called with 1 as each point finishes.
+    """
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise SimulationError("ngspice is not on PATH")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    log_path = os.path.join(folder, "ngspice.log")
+    limit = SECONDS_PER_POINT * max(points, 1)
+    done, leakage = set(), {}
+    with open(log_path, "w") as log:
+        process = subprocess.Popen([ngspice, "-b", os.path.basename(deck)], cwd=folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+        # stop a session that hangs, even one that prints nothing
+        timer = threading.Timer(limit, process.kill)
+        timer.start()
+        try:
+            for line in process.stdout:
+                log.write(line)
+                words = line.split()
+                if len(words) == 3 and words[0] == "point" and words[2] == "done":
+                    done.add(words[1])
+                    if progress:
+                        progress(1)
+                elif words[:1] == ["leakage"]:
+                    try:
+                        if len(words) != 3:
+                            raise ValueError
+                        leakage[int(words[1])] = float(words[2])
+                    except ValueError:
+                        raise SimulationError(f"{log_path}: garbled line '{line.strip()}'")
+            status = process.wait()
+        finally:
+            timed_out = not timer.is_alive() and process.returncode is not None and process.returncode < 0
+            timer.cancel()
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    if timed_out:
+        raise SimulationError(f"{deck}: timed out after {limit:g} s")
+    if status != 0:
+        raise SimulationError(f"{deck}: ngspice exited with {status}; see {log_path}")
+    missing = [index for index in range(points) if str(index) not in done]
+    if missing or len(done) != points:
+        raise SimulationError(f"{deck}: {points - len(missing)} of {points} points finished; see {log_path}")
+    with open(log_path) as handle:
+        for line in handle:
+            if re.search(r"\berror\b", line, re.IGNORECASE):
+                raise SimulationError(f"{deck}: ngspice reported '{line.strip()}'")
+    return leakage
+
+
+def data_path(folder, index):
+    path = os.path.join(folder, f"point{index:04d}.txt")
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: missing")
+    return path
