@@ -48,7 +48,9 @@ First review
      - high
      - Two-pass search: every legal side state at two table points, the full table only for the
        slowest state of each arc and edge and any within 5% of it.
-     - Not built yet: ``release:char``.
+     - ``jetboothtile char`` (jetboothtile/char/characterise.py), whose points and minutes are in
+       doc/ci_budget.md; the 5% rule and the slowest pick in tests/test_char.py; arcs of
+       signoff/cells.toml, which simulates the slowest side state again.
    * - R5
      - An exhaustive chain bench in ngspice is 131,072 vectors, 12 to 22 hours a corner.
      - high
@@ -69,13 +71,16 @@ First review
        stack for the mirror case), never a pass device, and a package test holds every schematic
        to it.
      - tests/test_schematic_rule.py on every schematic in cells/, with breaking schematics in
-       tests/cases/; the swing rows wait for ``release:bench-swing``.
+       tests/cases/; the swing bench (benches/swing.sp) in signoff/cells.toml, with its level
+       script's tests in tests/test_swing.py.
    * - R8
      - Slews scaled by 1/0.6 would be 67% off what sign-off measures.
      - high
      - Plain 20% to 80% times with slew_derate_from_library 1.0, and an input ramp of 0 to 100% in
        s / 0.6.
-     - Not built yet: ``release:char``.
+     - tests/test_char_hand.py, which compares one FA_X1 delay and slew table point of each edge
+       with a deck written by hand (a slew scaled by 1/0.6 is 67% off against a 3% bound), and
+       arcs of signoff/cells.toml.
    * - R9
      - BSEL fights with both selects high, and its select node floats with Z low.
      - high
@@ -98,8 +103,8 @@ First review
      - medium
      - ``make corners`` adds ss_n40C_1v60 and ff_n40C_1v95, and the swing bench prints its sample
        time.
-     - signoff/corners.toml, run by ``make corners`` and by ``make test``; its swing rows wait for
-       ``release:bench-swing``.
+     - signoff/corners.toml, run by ``make corners`` and by ``make test``, with the swing bench at
+       all four corners; the level script prints its sampling time.
    * - R13
      - Smaller findings: the race bench's length, the template's layer list, an unmapped kit
        reference, and next-release parts under ``release:`` keys.

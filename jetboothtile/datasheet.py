@@ -1,0 +1,399 @@
+"""Cell datasheets"""
+
+import argparse
+import datetime
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .cells import CELLS
+from .char import characterise, liberty
+from .char.corners import CORNERS
+from .char.kit import kit_library
+
+ROOT = Path(__file__).resolve().parents[1]
+COMMAND = "jetboothtile datasheets"
+SITE_WIDTH = 0.46
+
+# nearest kit cell of each logic cell
+KIT_CELLS = {"FA_X1": "sky130_fd_sc_hd__fa_1", "BENC": "sky130_fd_sc_hd__xor2_1"}
+
+# table point of the quoted delays and energies: the third slew and the fourth load of the index
+POINT = (2, 3)
+
+SWING_LINE = re.compile(r"^swing: (\S+) (\S+) (.+), lowest high ([-0-9.]+) V, highest low ([-0-9.]+) V, "
+                        r"swing ([-0-9.]+) % of VDD$")
+
+
+class DatasheetError(ValueError):
+    """An input that the datasheets cannot be written from."""
+
+
+def digest(path):
+    with open(path, "rb") as handle:
+        return hashlib.sha256(handle.read()).hexdigest()[:12]
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                               check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        raise DatasheetError("cannot read the commit with git")
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def modified(path):
+    moment = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    return moment.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def read_report(path):
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not JSON: {error}")
+    for key in ("verdict", "figures", "checks"):
+        if key not in report:
+            raise DatasheetError(f"{path} has no {key}")
+    return report
+
+
+def read_swing(path):
+    """Levels of every node from one post.log of the swing bench."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    nodes, sample = {}, None
+    for line in lines:
+        match = SWING_LINE.match(line)
+        if match:
+            cell, node, kind, high, low, swing = match.groups()
+            nodes[(cell, node)] = dict(kind=kind, high=float(high), low=float(low), swing=float(swing))
+        elif line.startswith("swing: levels sampled "):
+            sample = line[len("swing: levels sampled "):]
+    if not nodes or sample is None:
+        raise DatasheetError(f"{path} holds no node levels or no sampling time")
+    return nodes, sample
+
+
+def check_status(report, cell):
+    """Sign-off checks that judged this cell, with their status."""
+    found = {}
+    for name, check in report["checks"].items():
+        for item in check.get("items", []):
+            if item.get("name", "").split("/")[0] == cell:
+                found.setdefault(name, []).append(item.get("status"))
+    return {name: ("pass" if all(status == "pass" for status in statuses) else "fail")
+            for name, statuses in found.items()}
+
+
+def tables(cell_group):
+    """Delay tables of a Liberty cell by (pin, output, sense, edge)."""
+    found = {}
+    for pin_group in cell_group.find("pin"):
+        if pin_group.attributes.get("direction") != "output":
+            continue
+        for timing in pin_group.find("timing"):
+            for edge in ("rise", "fall"):
+                found[(timing.attributes["related_pin"], pin_group.arguments[0], timing.attributes["timing_sense"],
+                       edge)] = liberty.lookup(timing.one(f"cell_{edge}"))
+    if not found:
+        raise DatasheetError(f"{cell_group.arguments[0]} has no timing table")
+    return found
+
+
+def energies(cell_group):
+    found = {}
+    for pin_group in cell_group.find("pin"):
+        for power in pin_group.find("internal_power"):
+            rise = liberty.lookup(power.one("rise_power"))
+            fall = liberty.lookup(power.one("fall_power"))
+            found[(power.attributes["related_pin"], pin_group.arguments[0])] = (rise, fall)
+    return found
+
+
+def interpolate(index_1, index_2, rows, slew, load):
+    """Bilinear value of a table at a point inside its index."""
+    def bracket(index, value):
+        if not index[0] <= value <= index[-1]:
+            raise DatasheetError(f"{value} lies outside the index {index[0]} to {index[-1]}")
+        for position in range(len(index) - 1):
+            if index[position] <= value <= index[position + 1]:
+                share = (value - index[position]) / (index[position + 1] - index[position])
+                return position, share
+        return len(index) - 2, 1.0
+
+    row, row_share = bracket(index_1, slew)
+    column, column_share = bracket(index_2, load)
+    top = rows[row][column] * (1 - column_share) + rows[row][column + 1] * column_share
+    bottom = rows[row + 1][column] * (1 - column_share) + rows[row + 1][column + 1] * column_share
+    return top * (1 - row_share) + bottom * row_share
+
+
+def worst_delay(cell_group, output, slew, load):
+    """Slowest delay to one output at a point, over every arc and both edges, with its arc."""
+    best = None
+    for (pin, out, sense, edge), (index_1, index_2, rows) in tables(cell_group).items():
+        if out != output:
+            continue
+        value = interpolate(index_1, index_2, rows, slew, load)
+        if best is None or value > best[0]:
+            best = (value, f"{pin} {edge} ({sense.split('_')[0]})")
+    if best is None:
+        raise DatasheetError(f"no arc to {output}")
+    return best
+
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
+
+
+def write_cell(name, module, libraries, kit_groups, reports, swings, kit_point, runs):
+    lines = [f"<!-- generated by {COMMAND} from the sign-off reports, the Liberty files and the benches; "
+             "do not edit -->", f"# {name}", ""]
+    description = getattr(module, "DESCRIPTION", name)
+    lines += [description, ""]
+    inputs = [port for port, direction in module.PORTS if direction == "INPUT"]
+    outputs = [port for port, direction in module.PORTS if direction == "OUTPUT"]
+
+    # function
+    lines += ["| output | function |", "|---|---|"]
+    lines += [f"| {output} | `{module.FUNCTIONS[output]}` |" for output in outputs]
+    lines.append("")
+
+    # pins
+    lines += ["## Pins", "", "Input capacitance is the charge drawn through the pin over the swing, the larger of "
+              "its side states (run C).", "",
+              "| pin | direction | tt (fF) | ss (fF) |", "|---|---|---|---|"]
+    for port, direction in module.PORTS:
+        if direction == "INPUT":
+            values = [float(libraries[corner].one("cell", name).one("pin", port).attributes["capacitance"]) * 1000
+                      for corner in ("tt", "ss")]
+            lines.append(f"| {port} | input | {number(values[0], 3)} | {number(values[1], 3)} |")
+        elif direction == "OUTPUT":
+            lines.append(f"| {port} | output | | |")
+        else:
+            lines.append(f"| {port} | supply | | |")
+    lines.append("")
+
+    # area
+    cells_report = reports["cells"]
+    area = cells_report["figures"].get(f"{name}.area_um2")
+    wiring = cells_report["figures"].get(f"{name}.wiring_fF")
+    if area is None:
+        raise DatasheetError(f"the cells report has no {name}.area_um2")
+    kit_name = KIT_CELLS[name]
+    kit_area = float(kit_groups[kit_name]["tt"].attributes["area"])
+    lines += ["## Area", "",
+              f"| | {name} | {kit_name} |", "|---|---|---|",
+              f"| width | {module.SITES} sites ({module.SITES * SITE_WIDTH:.2f} um) | |",
+              f"| area (um2) | {area:.2f} (run A) | {kit_area:.2f} (kit Liberty) |",
+              f"| ratio | {area / kit_area:.2f} | 1 |",
+              f"| wiring capacitance (fF) | {wiring:.2f} (run A) | |", ""]
+
+    # delay
+    slew = characterise.SLEWS[POINT[0]]
+    load = module.LOADS[POINT[1]]
+    lines += ["## Delay", "",
+              f"Worst delay to each output over every arc and both edges, at {slew:g} ns input slew (20% to 80%) "
+              f"and {load * 1000:.2f} fF load (run C). The kit cell's figure is read from its own Liberty at the "
+              "same point.", "",
+              f"| output | tt (ns) | pin and output edge at tt | ss (ns) | {kit_name} at tt (ns) |", "|---|---|---|---|---|"]
+    for output in outputs:
+        ours_tt, arc_tt = worst_delay(libraries["tt"].one("cell", name), output, slew, load)
+        ours_ss, _ = worst_delay(libraries["ss"].one("cell", name), output, slew, load)
+        kit_output = {"X": "X", "X2": "X", "Z": "X", "ZN": "X", "NEG": "X"}.get(output, output)
+        try:
+            kit_value = f"{worst_delay(kit_groups[kit_name]['tt'], kit_output, slew, load)[0]:.4f}"
+        except DatasheetError:
+            kit_value = "no such output"
+        lines.append(f"| {output} | {ours_tt:.4f} | {arc_tt} | {ours_ss:.4f} | {kit_value} |")
+    lines.append("")
+
+    # energy
+    lines += ["## Energy", "",
+              "Rise plus fall internal energy of each arc, from the supplies less leakage and the load's C V "
+              f"squared, at the same point (run C), in fJ.", "",
+              "| related pin | output | tt | ss |", "|---|---|---|---|"]
+    tt_energy = energies(libraries["tt"].one("cell", name))
+    ss_energy = energies(libraries["ss"].one("cell", name))
+    for (pin, output) in sorted(tt_energy):
+        values = []
+        for table in (tt_energy, ss_energy):
+            (index_1, index_2, rise), (_, _, fall) = table[(pin, output)]
+            values.append(1000 * (interpolate(index_1, index_2, rise, slew, load)
+                                  + interpolate(index_1, index_2, fall, slew, load)))
+        lines.append(f"| {pin} | {output} | {values[0]:.2f} | {values[1]:.2f} |")
+    lines.append("")
+
+    # leakage
+    lines += ["## Leakage", "", "Over every input state, in nW (run C).", "",
+              "| corner | least | mean | largest |", "|---|---|---|---|"]
+    for corner in ("tt", "ss"):
+        cell_group = libraries[corner].one("cell", name)
+        values = [float(group.attributes["value"]) for group in cell_group.find("leakage_power")]
+        lines.append(f"| {corner} | {min(values):.3g} | {sum(values) / len(values):.3g} | {max(values):.3g} |")
+    lines.append("")
+
+    # swing
+    lines += ["## Swing", "",
+              "High level minus low level of every node that the swing bench probes, in % of VDD. The "
+              "specification asks at least 50% at a reduced-swing node and 90% at an output.", "",
+              "| node | kind | " + " | ".join(f"{corner} (run {run})" for corner, run, _ in swings) + " |",
+              "|---|---|" + "---|" * len(swings)]
+    nodes = [key for key in swings[0][2][0] if key[0] == name]
+    if not nodes:
+        raise DatasheetError(f"the swing bench printed no node of {name}")
+    for key in nodes:
+        kind = swings[0][2][0][key]["kind"]
+        values = []
+        for corner, _, (levels, _) in swings:
+            if key not in levels:
+                raise DatasheetError(f"the swing bench at {corner} printed no level of {key[1]}")
+            values.append(f"{levels[key]['swing']:.2f}")
+        lines.append(f"| {key[1]} | {kind} | " + " | ".join(values) + " |")
+    reduced = [key[1] for key in nodes if swings[0][2][0][key]["kind"].startswith("reduced-swing")]
+    if reduced:
+        lines += ["", f"Reduced-swing nodes: {', '.join(reduced)}."]
+    else:
+        lines += ["", f"{name} has no reduced-swing node, so its inner nodes are those that drive a gate."]
+    lines += [f"The levels are sampled {swings[0][2][1]}.", ""]
+
+    # kit point
+    if kit_point and name == "FA_X1":
+        lines += ["## The kit's full adder characterised here", "",
+                  f"{kit_point['cell']}, extracted by `signoff extract` and characterised by the same code, from "
+                  f"{kit_point['pin']} to {kit_point['output']} ({kit_point['sense']}) at {kit_point['corner']}, "
+                  f"beside the kit's own Liberty and FA_X1 at the same point (run K and run C).", "",
+                  "| table | slew (ns) | load (fF) | fa_1 here (ns) | fa_1 kit Liberty (ns) | difference | FA_X1 (ns) |",
+                  "|---|---|---|---|---|---|---|"]
+        cell_group = libraries["tt"].one("cell", name)
+        for row in kit_point["rows"]:
+            timing = [group for group in cell_group.one("pin", kit_point["output"]).find("timing")
+                      if group.attributes["related_pin"] == kit_point["pin"]
+                      and group.attributes["timing_sense"] == kit_point["sense"]]
+            index_1, index_2, rows = liberty.lookup(timing[0].one(row["table"]))
+            ours = interpolate(index_1, index_2, rows, row["slew_ns"], row["load_pf"])
+            verdict = "" if row["agrees"] else f" (over {kit_point['limit_pct']:g}%, a listed miss)"
+            lines.append(f"| {row['table']} | {row['slew_ns']:.4g} | {row['load_pf'] * 1000:.2f} | "
+                         f"{row['ours_ns']:.4f} | {row['kit_ns']:.4f} | {row['difference_pct']:+.1f}%{verdict} | "
+                         f"{ours:.4f} |")
+        lines.append("")
+
+    # against the nearest kit cell
+    kit_group = kit_groups[kit_name]["tt"]
+    ours_delay = max(worst_delay(libraries["tt"].one("cell", name), output, slew, load)[0] for output in outputs)
+    kit_outputs = [pin.arguments[0] for pin in kit_group.find("pin") if pin.attributes.get("direction") == "output"]
+    kit_delay = max(worst_delay(kit_group, output, slew, load)[0] for output in kit_outputs)
+
+    def largest_energy(cell_group):
+        found = []
+        for (index_1, index_2, rise), (_, _, fall) in energies(cell_group).values():
+            found.append(interpolate(index_1, index_2, rise, slew, load) + interpolate(index_1, index_2, fall, slew, load))
+        return 1000 * max(found)
+
+    ours_leakage = float(libraries["tt"].one("cell", name).attributes["cell_leakage_power"])
+    kit_leakage = float(kit_group.attributes["cell_leakage_power"])
+    comparison = [("area (um2)", area, kit_area), ("worst delay (ns)", ours_delay, kit_delay),
+                  ("largest rise plus fall energy of an arc (fJ)", largest_energy(libraries["tt"].one("cell", name)),
+                   largest_energy(kit_group)),
+                  ("mean leakage (nW)", ours_leakage, kit_leakage)]
+    lines += ["## Against the kit cell", "",
+              f"At tt and the same table point. {name}'s figures come from runs A and C, {kit_name}'s from the "
+              "kit's own tt Liberty, which another flow characterised on the kit's netlist, so the energy and "
+              "leakage ratios are a guide, not a measurement on one bench.", "",
+              f"| figure | {name} | {kit_name} | ratio |", "|---|---|---|---|"]
+    for label, ours, theirs in comparison:
+        lines.append(f"| {label} | {number(ours)} | {number(theirs)} | {ours / theirs:.2f} |")
+    lines.append("")
+    note = getattr(module, "DATASHEET_NOTE", None)
+    if note:
+        lines += [" ".join(note.split()), ""]
+
+    # sign-off
+    lines += ["## Sign-off", "", "| check | result (run A) |", "|---|---|"]
+    for check, status in sorted(check_status(cells_report, name).items()):
+        lines.append(f"| {check} | {status} |")
+    lines += ["", "## Runs", "", "| run | command | made |", "|---|---|---|"]
+    lines += [f"| {run} | {command} | {made} |" for run, command, made in runs]
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Write doc/cells/CELL.md for every logic cell.")
+    parser.add_argument("--cells-report", default="build/signoff/cells/report.json")
+    parser.add_argument("--corners-report", default="build/signoff/corners/report.json")
+    parser.add_argument("--lib", default="lib")
+    parser.add_argument("--kit-point", default="build/kit/kit_point.json")
+    parser.add_argument("--out", default="doc/cells")
+    args = parser.parse_args(argv)
+    try:
+        reports = {"cells": read_report(args.cells_report), "corners": read_report(args.corners_report)}
+        libraries, library_files = {}, {}
+        for corner in ("tt", "ss"):
+            path = os.path.join(args.lib, CORNERS[corner].lib_file)
+            libraries[corner] = liberty.read(path)
+            library_files[corner] = path
+        kit_groups = {}
+        for kit_name in KIT_CELLS.values():
+            kit_groups[kit_name] = {"tt": liberty.parse(liberty.cell_text(kit_library(CORNERS["tt"]), kit_name))}
+        kit_point = None
+        if os.path.isfile(args.kit_point):
+            with open(args.kit_point) as handle:
+                kit_point = json.load(handle)
+        else:
+            raise DatasheetError(f"{args.kit_point} is missing: run `make kit-point`")
+
+        # swing levels at every corner of both runs
+        swings = []
+        for label, run, report_path in (("cells", "A", args.cells_report), ("corners", "B", args.corners_report)):
+            folder = Path(report_path).parent / "spec" / "swing"
+            found = [path.name for path in folder.iterdir()] if folder.is_dir() else []
+            corners = [name for name in CORNERS if name in found] + sorted(set(found) - set(CORNERS))
+            if not corners:
+                raise DatasheetError(f"{folder} holds no swing bench run")
+            for corner in corners:
+                if label == "corners" and corner in ("tt", "ss"):
+                    continue
+                swings.append((corner, run, read_swing(folder / corner / "post.log")))
+
+        revision = commit()
+        runs = [
+            ("A", "`signoff run signoff/cells.toml`",
+             f"verdict {reports['cells']['verdict']}, report of {modified(args.cells_report)} on {revision}"),
+            ("B", "`signoff run signoff/corners.toml`",
+             f"verdict {reports['corners']['verdict']}, report of {modified(args.corners_report)} on {revision}"),
+            ("C", "`jetboothtile char --corners tt,ss`",
+             ", ".join(f"{path} (sha256 {digest(path)})" for path in library_files.values())),
+            ("K", "`jetboothtile kit-point`", f"{args.kit_point} of {modified(args.kit_point)} on {revision}"),
+        ]
+        os.makedirs(args.out, exist_ok=True)
+        for name, module in CELLS.items():
+            if not getattr(module, "FUNCTIONS", None):
+                continue
+            text = write_cell(name, module, libraries, kit_groups, reports, swings, kit_point, runs)
+            path = os.path.join(args.out, f"{name}.md")
+            with open(path, "w") as handle:
+                handle.write(text)
+            print(f"wrote {path}", flush=True)
+    except (DatasheetError, liberty.LibertyError, OSError) as error:
+        print(f"datasheets: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
