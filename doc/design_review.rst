@@ -72,7 +72,8 @@ First review
        to it.
      - tests/test_schematic_rule.py on every schematic in cells/, with breaking schematics in
        tests/cases/; the swing bench (benches/swing.sp) in signoff/cells.toml, with its level
-       script's tests in tests/test_swing.py.
+       script's tests in tests/test_swing.py and a pass nfet's level against a hand-read deck in
+       tests/test_swing_hand.py.
    * - R8
      - Slews scaled by 1/0.6 would be 67% off what sign-off measures.
      - high

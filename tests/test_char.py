@@ -715,22 +715,20 @@ def session(tmp_path, monkeypatch):
     deck = folder / "session.sp"
     deck.write_text("* fake\n")
 
-    def run(lines, status=0, points=3, progress=None, sleep=""):
+    def run(lines, status=0, points=3, sleep=""):
         output = tmp_path / "output.txt"
         output.write_text("".join(f"{line}\n" for line in lines))
         monkeypatch.setenv("FAKE_NGSPICE_OUTPUT", str(output))
         monkeypatch.setenv("FAKE_NGSPICE_STATUS", str(status))
         monkeypatch.setenv("FAKE_NGSPICE_SLEEP", sleep)
-        return spice.run_session(str(folder), str(deck), points, progress)
+        return spice.run_session(str(folder), str(deck), points)
 
     run.folder = folder
     return run
 
 
 def test_session_with_every_point_done_passes(session):
-    steps = []
-    assert session(SESSION_OUTPUT, progress=steps.append) == {1: 2.5e-9}
-    assert steps == [1, 1, 1]
+    assert session(SESSION_OUTPUT) == {1: 2.5e-9}
     assert (session.folder / "arguments.txt").read_text() == "-b session.sp\n"
     assert (session.folder / "threads.txt").read_text() == "1\n"
     assert "set num_threads=1" in (session.folder / ".spiceinit").read_text()

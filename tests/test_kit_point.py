@@ -13,6 +13,15 @@ TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 MISSES = {"rise_transition"}
 
 
+def within_limit(ours, kit):
+    return abs(ours - kit) <= 0.10 * kit
+
+
+@pytest.mark.parametrize("ours, agrees", [(1.0999, True), (1.1001, False), (0.9001, True), (0.8999, False)])
+def test_limit_is_ten_percent_either_way(ours, agrees):
+    assert within_limit(ours, 1.0) == agrees
+
+
 @pytest.fixture(scope="module")
 def report():
     assert REPORT.is_file(), f"{REPORT} is missing: run `make kit-point`"
@@ -31,4 +40,4 @@ def test_report_holds_every_table(report):
 def test_kit_cell_lands_within_ten_percent_of_its_liberty(report, table):
     row = report[table]
     print(f"{table}: here {row['ours_ns']:.4f} ns, kit {row['kit_ns']:.4f} ns, {row['difference_pct']:+.1f}%")
-    assert abs(row["ours_ns"] - row["kit_ns"]) <= 0.10 * row["kit_ns"]
+    assert within_limit(row["ours_ns"], row["kit_ns"])

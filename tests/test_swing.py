@@ -435,3 +435,15 @@ def test_missing_argument_fails(tmp_path):
     result = run_script(tmp_path, bench=None)
     assert result.returncode == 2
     assert figures(result) == {}
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a sample is high only above half the supply, so a reduced-swing "
+                                       "node whose high level lies under it reads as stuck low and gives no figure, "
+                                       "where its swing (41.7% here) would tell more; the row fails either way")
+def test_reduced_swing_node_under_half_the_supply_gives_its_swing(tmp_path):
+    data = LEVELS
+    for time in (1e-8, 2.5e-8, 3.5e-8):
+        data = set_value(data, time, "v(xone.mid)", 0.85)
+    result = run_script(tmp_path, data)
+    assert result.returncode == 0
+    assert figures(result)["ONE_inner_pct"] == pytest.approx((0.85 - 0.1) / 1.8 * 100, abs=0.01)

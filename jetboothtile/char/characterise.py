@@ -53,11 +53,6 @@ class CellResult:
     chosen: dict = field(default_factory=dict)
 
 
-def output_edges(arc):
-    """Output edge names of the pin's rise and its fall, in that order."""
-    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
-
-
 def measure_pulse(path, job, vdd):
     """Delay, slew, internal energy and pin charge of both halves of one pulse."""
     pin, output = f"v({job.pin.lower()})", f"v({job.output.lower()})"

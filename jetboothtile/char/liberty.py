@@ -296,21 +296,21 @@ def parse(text):
     return top
 
 
-def read(path):
+def text_of(path):
     try:
         with open(path) as handle:
-            return parse(handle.read())
+            return handle.read()
     except OSError as error:
         raise LibertyError(f"cannot read {path}: {error.strerror}")
+
+
+def read(path):
+    return parse(text_of(path))
 
 
 def cell_text(path, cell):
     """The text of one cell group of a large library, found without parsing the rest."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise LibertyError(f"cannot read {path}: {error.strerror}")
+    text = text_of(path)
     match = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
     if not match:
         raise LibertyError(f"{path} has no cell {cell}")

@@ -153,11 +153,8 @@ def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs
         handle.write("\n".join(lines))
 
 
-def run_session(folder, deck, points, progress=None):
-    """Run one deck in its folder with one thread; return the leakage lines of its log by point.
-
-    progress, where given, is called with 1 as each point finishes.
-    """
+def run_session(folder, deck, points):
+    """Run one deck in its folder with one thread; return the leakage lines of its log by point."""
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise SimulationError("ngspice is not on PATH")
@@ -180,8 +177,6 @@ def run_session(folder, deck, points, progress=None):
                 words = line.split()
                 if len(words) == 3 and words[0] == "point" and words[2] == "done":
                     done.add(words[1])
-                    if progress:
-                        progress(1)
                 elif words[:1] == ["leakage"]:
                     try:
                         if len(words) != 3:

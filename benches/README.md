@@ -50,6 +50,6 @@ To run the bench at one corner while you work:
 signoff sim signoff/cells.toml swing --corner tt
 ```
 
-Each corner takes about 10 s for FA_X1 and BENC. The run time grows with the number of input
-edges and the size of the netlists, hardly with the step time. A five-input cell (992 steps) will
-take minutes, and the bench may then need a `minutes` entry in signoff/cells.toml.
+The bench's run time grows with the number of input edges and the size of the netlists, hardly
+with the step time. A five-input cell walks 992 steps, so it may need a `minutes` entry in
+signoff/cells.toml.
