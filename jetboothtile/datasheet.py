@@ -15,7 +15,6 @@ from .char import characterise, liberty
 from .char.corners import CORNERS
 from .char.kit import kit_library
 
-ROOT = Path(__file__).resolve().parents[1]
 COMMAND = "jetboothtile datasheets"
 SITE_WIDTH = 0.46
 
@@ -38,15 +37,25 @@ def digest(path):
         return hashlib.sha256(handle.read()).hexdigest()[:12]
 
 
-def commit():
+def commit(folder):
+    """The commit of the checkout that holds folder, where a run wrote its report."""
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=folder, capture_output=True, text=True,
                                check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         raise DatasheetError("cannot read the commit with git")
     return head + (" with uncommitted changes" if dirty else "")
+
+
+def shown(path):
+    """A path as the project names it, from its build or lib folder on."""
+    parts = Path(path).parts
+    for folder in ("build", "lib"):
+        if folder in parts:
+            return "/".join(parts[len(parts) - 1 - parts[::-1].index(folder):])
+    return str(path)
 
 
 def modified(path):
@@ -209,7 +218,9 @@ def write_cell(name, module, libraries, kit_groups, reports, swings, kit_point, 
     lines += ["## Delay", "",
               f"Worst delay to each output over every arc and both edges, at {slew:g} ns input slew (20% to 80%) "
               f"and {load * 1000:.2f} fF load (run C). The kit cell's figure is read from its own Liberty at the "
-              "same point.", "",
+              f"same point. The Liberty tables cover input slews of {characterise.SLEWS[0]:g} to "
+              f"{characterise.SLEWS[-1]:g} ns and loads of {module.LOADS[0] * 1000:g} to "
+              f"{module.LOADS[-1] * 1000:.1f} fF on every output.", "",
               f"| output | tt (ns) | pin and output edge at tt | ss (ns) | {kit_name} at tt (ns) |", "|---|---|---|---|---|"]
     for output in outputs:
         ours_tt, arc_tt = worst_delay(libraries["tt"].one("cell", name), output, slew, load)
@@ -370,15 +381,15 @@ def main(argv=None):
                     continue
                 swings.append((corner, run, read_swing(folder / corner / "post.log")))
 
-        revision = commit()
+        revision = commit(Path(args.cells_report).resolve().parent)
         runs = [
             ("A", "`signoff run signoff/cells.toml`",
              f"verdict {reports['cells']['verdict']}, report of {modified(args.cells_report)} on {revision}"),
             ("B", "`signoff run signoff/corners.toml`",
              f"verdict {reports['corners']['verdict']}, report of {modified(args.corners_report)} on {revision}"),
             ("C", "`jetboothtile char --corners tt,ss`",
-             ", ".join(f"{path} (sha256 {digest(path)})" for path in library_files.values())),
-            ("K", "`jetboothtile kit-point`", f"{args.kit_point} of {modified(args.kit_point)} on {revision}"),
+             ", ".join(f"{shown(path)} (sha256 {digest(path)})" for path in library_files.values())),
+            ("K", "`jetboothtile kit-point`", f"{shown(args.kit_point)} of {modified(args.kit_point)} on {revision}"),
         ]
         os.makedirs(args.out, exist_ok=True)
         for name, module in CELLS.items():

@@ -26,7 +26,9 @@ BENC follows the extended truth table of the radix-4 Booth encoder in CNTFET (it
 | 101, 110 | 1 | 1 | 0 | 1 | 0 |
 | 111 | 1 | 0 | 0 | 0 | 1 |
 
-The remaining cells of the plan are listed under `release:` in `signoff/pending` until they are built.
+Each logic cell has a datasheet in doc/cells/ (FA_X1.md, BENC.md) with its pins, area, delays,
+energy, leakage and swing at tt and ss beside its nearest kit cell. The remaining cells of the plan
+are listed under `release:` in `signoff/pending` until they are built.
 
 Every logic cell has the supply pins VPWR, VGND, VPB (nwell) and VNB (substrate). Logic cells hold
 no taps, so a row needs a TAP at least every 15 um.

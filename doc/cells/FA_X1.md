@@ -35,7 +35,7 @@ Input capacitance is the charge drawn through the pin over the swing, the larger
 
 ## Delay
 
-Worst delay to each output over every arc and both edges, at 0.0531329 ns input slew (20% to 80%) and 8.85 fF load (run C). The kit cell's figure is read from its own Liberty at the same point.
+Worst delay to each output over every arc and both edges, at 0.0531329 ns input slew (20% to 80%) and 8.85 fF load (run C). The kit cell's figure is read from its own Liberty at the same point. The Liberty tables cover input slews of 0.01 to 1.5 ns and loads of 0.5 to 156.6 fF on every output.
 
 | output | tt (ns) | pin and output edge at tt | ss (ns) | sky130_fd_sc_hd__fa_1 at tt (ns) |
 |---|---|---|---|---|
