@@ -997,3 +997,9 @@ def test_lef_without_macros_fails(tmp_path):
         command.areas(path)
     with pytest.raises(LibertyError, match="cannot read"):
         command.areas(tmp_path / "absent.lef")
+
+
+def test_deck_refuses_a_port_it_would_leave_open(tmp_path):
+    with pytest.raises(SimulationError, match="SPARE"):
+        spice.write_deck(tmp_path / "session.sp", "INV_T", TT, "models.lib", "INV_T.spice",
+                         ["A", "Y", "SPARE", "VGND", "VNB", "VPB", "VPWR"], ["A"], ["Y"], [])

@@ -54,7 +54,6 @@ class Pulse:
             return self.settle
         return 2e-9 + 40e-9 * self.load / 1e-12
 
-
     @property
     def second(self):
         """Start of the return ramp."""
@@ -97,6 +96,10 @@ def pwl(points):
 
 def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs):
     vdd = corner.vdd
+    stray = [port for port in ports if port not in SUPPLIES and port not in POWERED
+             and port not in inputs and port not in outputs]
+    if stray:
+        raise SimulationError(f"{cell}: netlist port {', '.join(stray)} is no supply, input or output")
     lines = [
         f"* {cell} at {corner.name}, {len(jobs)} points",
         f".lib {models} {corner.process}",
