@@ -17,11 +17,7 @@ GENERATOR = "jetboothtile char"
 
 def areas(lef_path):
     """Cell areas in um2 from the SIZE of each MACRO of a LEF file."""
-    try:
-        with open(lef_path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise LibertyError(f"cannot read {lef_path}: {error.strerror}")
+    text = liberty.text_of(lef_path)
     found = {}
     for name, body in re.findall(r"^MACRO\s+(\S+)\s*\n(.*?)^END\s+\1\b", text, re.S | re.M):
         size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", body, re.M)

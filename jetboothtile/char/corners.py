@@ -45,12 +45,17 @@ def select(text):
     return [CORNERS[name] for name in names]
 
 
-def models(pdk_root=None):
-    """The kit's combined model library, which loads every device of one process corner."""
+def kit_root(pdk_root=None):
+    """The sky130A folder under PDK_ROOT."""
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
         raise CornerError("PDK_ROOT is not set; it must name the folder that holds sky130A")
-    path = os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    return os.path.join(root, "sky130A")
+
+
+def models(pdk_root=None):
+    """The kit's combined model library, which loads every device of one process corner."""
+    path = os.path.join(kit_root(pdk_root), "libs.tech", "combined", "sky130.lib.spice")
     if not os.path.isfile(path):
         raise CornerError(f"no combined models at {path}")
     return path

@@ -18,19 +18,15 @@ AGREEMENT_PCT = 10.0
 
 
 def kit_library(corner, pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise corners.CornerError("PDK_ROOT is not set; it must name the folder that holds sky130A")
     name = corner.library.replace("jetboothtile", "sky130_fd_sc_hd")
-    path = os.path.join(root, "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib", f"{name}.lib")
+    path = os.path.join(corners.kit_root(pdk_root), "libs.ref", "sky130_fd_sc_hd", "lib", f"{name}.lib")
     if not os.path.isfile(path):
         raise LibertyError(f"no kit library at {path}")
     return path
 
 
-def kit_cell(name, library_path, netlist):
-    """A cell description of a kit cell: ports from its netlist, functions and loads from its Liberty."""
-    cell = liberty.parse(liberty.cell_text(library_path, name))
+def kit_cell(name, cell, netlist):
+    """A cell description of a kit cell: ports from its netlist, functions and loads from its Liberty group."""
     ports = spice.subckt_ports(netlist, name)
     directions, functions, loads = {}, {}, None
     for pin in cell.find("pin"):
@@ -70,7 +66,8 @@ def compare(name, pin, output, sense, point, extracted, work, workers, corner_na
     corner = corners.CORNERS[corner_name]
     library_path = kit_library(corner)
     netlist = os.path.join(extracted, f"{name}.spice")
-    module = kit_cell(name, library_path, netlist)
+    kit = liberty.parse(liberty.cell_text(library_path, name))
+    module = kit_cell(name, kit, netlist)
     start = time.monotonic()
     results = characterise.characterise([module], [corner], extracted, work, workers, corners.models(),
                                         only={(pin, output)})
@@ -78,7 +75,6 @@ def compare(name, pin, output, sense, point, extracted, work, workers, corner_na
     arc = [arc for arc in result.arcs if arc.sense == sense]
     if len(arc) != 1:
         raise LibertyError(f"{name}: no {sense} arc from {pin} to {output}")
-    kit = liberty.parse(liberty.cell_text(library_path, name))
     rows = []
     for group, figure, edge in FIGURES:
         slew, load, kit_value = table_value(kit, pin, output, sense, group, point)
