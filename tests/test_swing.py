@@ -2,6 +2,7 @@
 
 import importlib.util
 import itertools
+import math
 import os
 import re
 import subprocess
@@ -313,6 +314,39 @@ def test_sample_between_time_points_is_interpolated():
     assert levels.sample(times, [0.0, 1.0, 2.0], 1e-8) == 1.0
     with pytest.raises(levels.LevelError):
         levels.sample(times, [0.0, 1.0, 2.0], 3.1e-8)
+
+
+# the slack past the end is 1e-9 of the last time, 3e-17 s here, and never less than 1e-21 s
+@pytest.mark.parametrize("times, at, inside", [
+    ([0.0, 1e-8, 3e-8], 3e-8, True),
+    ([0.0, 1e-8, 3e-8], 3e-8 + 2.7e-17, True),
+    ([0.0, 1e-8, 3e-8], 3e-8 + 3.3e-17, False),
+    ([0.0, 1e-13], 1e-13 + 0.9e-21, True),
+    ([0.0, 1e-13], 1e-13 + 1.1e-21, False),
+], ids=["end", "inside slack", "past slack", "inside least slack", "past least slack"])
+def test_sample_past_the_end_keeps_to_the_slack(times, at, inside):
+    values = [0.5 * index for index in range(len(times))]
+    if inside:
+        assert levels.sample(times, values, at) == values[-1]
+    else:
+        with pytest.raises(levels.LevelError, match="no data at"):
+            levels.sample(times, values, at)
+
+
+@pytest.mark.parametrize("times", [[0.0, 1e-8, 3e-8], [1e-8, 2e-8, 3e-8]], ids=["from zero", "from 10 ns"])
+def test_sample_before_the_first_time_point_fails(times):
+    values = [0.0, 1.0, 2.0]
+    assert levels.sample(times, values, times[0]) == 0.0
+    with pytest.raises(levels.LevelError, match="no data at"):
+        levels.sample(times, values, math.nextafter(times[0], -math.inf))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a moment of NaN passes both range checks and gives the first "
+                                       "value. The bench never asks for one, because step_ns is read as a finite "
+                                       "number above zero")
+def test_sample_at_a_garbled_moment_fails():
+    with pytest.raises(levels.LevelError):
+        levels.sample([0.0, 1e-8, 3e-8], [0.0, 1.0, 2.0], math.nan)
 
 
 @pytest.mark.parametrize("order", [

@@ -1,6 +1,8 @@
 """One arc of a kit cell, characterised like the library"""
 
 import json
+import math
+import numbers
 import os
 import time
 from types import SimpleNamespace
@@ -15,6 +17,21 @@ FIGURES = (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
 
 # largest difference from the kit's table that counts as agreement, in percent
 AGREEMENT_PCT = 10.0
+
+
+def difference_pct(ours, kit):
+    """Difference of our figure from the kit's, in percent of the kit's."""
+    for what, value in (("kit", kit), ("our", ours)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise LibertyError(f"{what} value {value!r} is not a finite number")
+    if kit <= 0:
+        raise LibertyError(f"kit value {kit!r} is not above zero")
+    return 100.0 * (ours - kit) / kit
+
+
+def agrees(ours, kit):
+    """Whether our figure lies within the agreement limit of the kit's."""
+    return abs(difference_pct(ours, kit)) <= AGREEMENT_PCT
 
 
 def kit_library(corner, pdk_root=None):
@@ -79,9 +96,8 @@ def compare(name, pin, output, sense, point, extracted, work, workers, corner_na
     for group, figure, edge in FIGURES:
         slew, load, kit_value = table_value(kit, pin, output, sense, group, point)
         ours = result.tables[(arc[0].key, edge)][figure][point[0]][point[1]]
-        difference = 100.0 * (ours - kit_value) / kit_value
         rows.append(dict(table=group, slew_ns=slew, load_pf=load, kit_ns=kit_value, ours_ns=ours,
-                         difference_pct=difference, agrees=abs(difference) <= AGREEMENT_PCT))
+                         difference_pct=difference_pct(ours, kit_value), agrees=agrees(ours, kit_value)))
     return dict(cell=name, pin=pin, output=output, sense=sense, corner=corner.name, library=library_path,
                 netlist=netlist, point=list(point), limit_pct=AGREEMENT_PCT, rows=rows,
                 seconds=round(time.monotonic() - start))
