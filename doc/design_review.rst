@@ -208,3 +208,69 @@ concern the template and are folded into it; the fifth (T5) belongs to BSEL.
      - tests/test_template.py: an outer gate 0.49 um and diffusion 0.13 um from a side are refused;
        at 0.495 and 0.135 um a cell and its mirror side by side keep 0.27 um of diffusion
        spacing. abutment of every cell in signoff/cells.toml.
+
+Characteriser read
+------------------
+
+A read of the characteriser and its tests at 170409b found that the energy of a step that moves
+two outputs was written whole under both of them, and that several worst, least and greatest picks
+of the project's own measurements had no test that could fail. Each finding is mended as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - FA_X1's A step with B high and CIN low moves SUM and COUT, and the whole supply energy was
+       written under both, so a power tool that adds the switching outputs counted it twice.
+     - Each step's energy is divided by the number of outputs that it moves (``moved``), and each
+       of them carries that share.
+     - tests/test_char.py: a two-output cell characterised through a fake ngspice
+       (tests/cases/fake_ngspice_pair.py) gives the step's energy once over both outputs, at every
+       table point and for both edges; tests/test_char_hand.py holds FA_X1's CIN to COUT share,
+       times the two outputs, to a hand deck's supply energy less C V squared. A table that merges
+       steps moving one and two outputs keeps the larger share, which is a listed miss in
+       tests/test_char.py.
+   * - K2
+     - A table entry took its energy from the state with the largest delay, though the datasheets
+       called it the largest energy.
+     - ``assemble`` takes the delay and slew from the slowest state and the energy as the largest
+       share over the filled states, and the README's characterisation section says so.
+     - tests/test_char.py: unequal delays, slews and energies over two states, in both orders and
+       with the figures swapped, and shares that change which state is largest.
+   * - K3
+     - The pin capacitance maximum, the energy maximum over a pin's senses and the datasheet's
+       largest energy had no test of unequal values in both orders.
+     - ``pin_capacitance`` and ``largest_energy`` are functions of their own.
+     - tests/test_char.py (two states in both orders; an exclusive or whose senses are each the
+       larger in part of the table, in both orders) and tests/test_datasheet.py (two related pins
+       in both orders, rise plus fall, a cell without power).
+   * - K4
+     - tests/test_kit_point.py tested its own copy of the 10% rule and never read ``agrees``.
+     - ``difference_pct`` and ``agrees`` in jetboothtile/char/kit.py, used by ``compare``, refuse a
+       kit figure that is not above zero and any figure that is not finite.
+     - tests/test_kit_point.py: just inside and just past 10% on both sides, exactly 10%, garbled
+       figures, and each report row's ``agrees`` and difference against the rule.
+   * - K5
+     - The pin charge passed through ``abs()``, so a reversed pin current gave a figure.
+     - A rising ramp must draw a positive charge and a falling ramp must return one, else the
+       pulse fails.
+     - tests/test_char.py: a reversed current on either ramp, on both, and none at all are
+       refused; a small charge of the right sense passes.
+   * - K6
+     - ``sample`` in benches/swing_levels.py allows a slack past the end of a step, and its only
+       test was far past it.
+     - No change to the slack.
+     - tests/test_swing.py: just inside and just past the slack at 30 ns and at its 1e-21 s floor,
+       the exact end, and just before the first point. A moment that is not a number is a listed
+       miss.
+   * - K7
+     - tests/test_pcells.py held PCell geometry to design-rule values, which sign-off's drc judges.
+     - The tests assert coordinates and counts derived by hand for fixed calls and leave the rules
+       to drc.
+     - tests/test_pcells.py, with the PCells' own refusals just past and at each limit. A fet given
+       ``fingers=True`` is drawn as one finger, which is a listed miss there.

@@ -165,6 +165,16 @@ def worst_delay(cell_group, output, slew, load):
     return best
 
 
+def largest_energy(cell_group, slew, load):
+    """Largest rise plus fall internal energy of any related pin and output at a point, in fJ."""
+    found = []
+    for (index_1, index_2, rise), (_, _, fall) in energies(cell_group).values():
+        found.append(interpolate(index_1, index_2, rise, slew, load) + interpolate(index_1, index_2, fall, slew, load))
+    if not found:
+        raise DatasheetError(f"{cell_group.arguments[0]} has no internal power table")
+    return 1000 * max(found)
+
+
 def number(value, digits=4):
     return f"{value:.{digits}g}"
 
@@ -235,8 +245,11 @@ def write_cell(name, module, libraries, kit_groups, reports, swings, kit_point, 
 
     # energy
     lines += ["## Energy", "",
-              "Rise plus fall internal energy of each arc, from the supplies less leakage and the load's C V "
-              f"squared, at the same point (run C), in fJ.", "",
+              "Rise plus fall internal energy of each related pin and output, from the supplies less leakage and "
+              "the load's C V squared, at the same point (run C), in fJ. A step that moves several outputs shares "
+              "its energy equally among them, so the energy of one input step is the sum over the outputs that it "
+              "moves. Each figure is the largest share over the side states that the Liberty table was filled "
+              "from.", "",
               "| related pin | output | tt | ss |", "|---|---|---|---|"]
     tt_energy = energies(libraries["tt"].one("cell", name))
     ss_energy = energies(libraries["ss"].one("cell", name))
@@ -309,17 +322,11 @@ def write_cell(name, module, libraries, kit_groups, reports, swings, kit_point, 
     kit_outputs = [pin.arguments[0] for pin in kit_group.find("pin") if pin.attributes.get("direction") == "output"]
     kit_delay = max(worst_delay(kit_group, output, slew, load)[0] for output in kit_outputs)
 
-    def largest_energy(cell_group):
-        found = []
-        for (index_1, index_2, rise), (_, _, fall) in energies(cell_group).values():
-            found.append(interpolate(index_1, index_2, rise, slew, load) + interpolate(index_1, index_2, fall, slew, load))
-        return 1000 * max(found)
-
     ours_leakage = float(libraries["tt"].one("cell", name).attributes["cell_leakage_power"])
     kit_leakage = float(kit_group.attributes["cell_leakage_power"])
     comparison = [("area (um2)", area, kit_area), ("worst delay (ns)", ours_delay, kit_delay),
-                  ("largest rise plus fall energy of an arc (fJ)", largest_energy(libraries["tt"].one("cell", name)),
-                   largest_energy(kit_group)),
+                  ("largest rise plus fall energy of a pin and output (fJ)",
+                   largest_energy(libraries["tt"].one("cell", name), slew, load), largest_energy(kit_group, slew, load)),
                   ("mean leakage (nW)", ours_leakage, kit_leakage)]
     lines += ["## Against the kit cell", "",
               f"At tt and the same table point. {name}'s figures come from runs A and C, {kit_name}'s from the "

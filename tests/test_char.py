@@ -499,7 +499,7 @@ def triangle(start, stop, peak):
     return [(0.0, 0.0), (start, 0.0), ((start + stop) / 2, peak), (stop, 0.0)]
 
 
-def write_pulse_file(path, output, end=None):
+def write_pulse_file(path, output, end=None, pin_peaks=(PIN_RISE_PEAK, PIN_FALL_PEAK)):
     """An inverting cell's pulse in wrdata form, every column piecewise linear."""
     job = PULSE
     start, rise_end = spice.START, spice.START + job.ramp
@@ -510,7 +510,7 @@ def write_pulse_file(path, output, end=None):
     columns = {
         "v(a)": [(1, pin)],
         "v(y)": [(1, output)],
-        "i(va)": [(-1, triangle(start, rise_end, PIN_RISE_PEAK)), (1, triangle(second, fall_end, PIN_FALL_PEAK))],
+        "i(va)": [(-1, triangle(start, rise_end, pin_peaks[0])), (1, triangle(second, fall_end, pin_peaks[1]))],
         "i(vvpwr)": [(-1, leakage), (-1, triangle(200 * PS, 400 * PS, FALL_PEAK)),
                      (-1, triangle(1300 * PS, 1600 * PS, RISE_PEAK))],
         "i(vvpb)": [(-1, [(0.0, WELL)])],
@@ -1003,3 +1003,231 @@ def test_deck_refuses_a_port_it_would_leave_open(tmp_path):
     with pytest.raises(SimulationError, match="SPARE"):
         spice.write_deck(tmp_path / "session.sp", "INV_T", TT, "models.lib", "INV_T.spice",
                          ["A", "Y", "SPARE", "VGND", "VNB", "VPB", "VPWR"], ["A"], ["Y"], [])
+
+
+# energy booked once per input step
+
+PAIR_PORTS = [("A", "INPUT"), ("Y", "OUTPUT"), ("YN", "OUTPUT"), ("VGND", "INOUT"), ("VNB", "INOUT"),
+              ("VPB", "INOUT"), ("VPWR", "INOUT")]
+Q_UP, Q_DOWN = 20e-15, 12e-15
+
+
+@pytest.fixture
+def pair(tmp_path, monkeypatch):
+    """The pair cell characterised through a fake ngspice that draws a known charge at each step."""
+    import sys
+    from types import SimpleNamespace
+
+    programs = tmp_path / "bin"
+    programs.mkdir()
+    program = programs / "ngspice"
+    program.write_text(f"#!/bin/sh\nexec {sys.executable} {CASES / 'fake_ngspice_pair.py'} \"$@\"\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ.get('PATH', '')}")
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    (extracted / "PAIR.spice").write_text(".subckt PAIR A Y YN VGND VNB VPB VPWR\n.ends\n")
+    module = SimpleNamespace(NAME="PAIR", PORTS=PAIR_PORTS, FUNCTIONS={"Y": "A", "YN": "!A"}, LOADS=LOADS)
+    results = characterise.characterise([module], [TT], str(extracted), str(tmp_path / "work"), 2, "models.lib")
+    path = tmp_path / "pair.lib"
+    liberty.write(path, TT, {"PAIR": results[("PAIR", "tt")]}, {"PAIR": 5.0}, characterise.SLEWS, "tests")
+    return liberty.read(path).one("cell", "PAIR")
+
+
+def power_table(cell, output, group):
+    power = cell.one("pin", output).one("internal_power")
+    assert power.attributes["related_pin"] == "A"
+    return liberty.lookup(power.one(group))[2]
+
+
+@pytest.mark.parametrize("rising, charge", [(True, Q_UP), (False, Q_DOWN)])
+def test_step_moving_two_outputs_books_its_energy_once(pair, rising, charge):
+    true_group, complement_group = ("rise_power", "fall_power") if rising else ("fall_power", "rise_power")
+    true, complement = power_table(pair, "Y", true_group), power_table(pair, "YN", complement_group)
+    for row in range(len(characterise.SLEWS)):
+        for column in range(len(LOADS)):
+            assert true[row][column] + complement[row][column] == pytest.approx(VDD * charge / 1e-12, rel=1e-6)
+            assert true[row][column] == pytest.approx(complement[row][column], rel=1e-6)
+
+
+def test_pair_tables_hold_the_fake_delay_and_pin_charge(pair):
+    timing = pair.one("pin", "YN").one("timing")
+    assert timing.attributes["timing_sense"] == "negative_unate"
+    assert liberty.lookup(timing.one("cell_fall"))[2][3][4] == pytest.approx(0.030, rel=1e-6)
+    assert float(pair.one("pin", "A").attributes["rise_capacitance"]) == pytest.approx(0.002, rel=1e-6)
+
+
+@pytest.mark.parametrize("pin, side, count", [
+    ("A", state(B=0, CIN=0), 1), ("A", state(B=1, CIN=0), 2), ("CIN", state(A=1, B=0), 2),
+    ("CIN", state(A=1, B=1), 1), ("B", state(A=0, CIN=1), 2),
+])
+def test_moved_counts_the_outputs_of_a_step(pin, side, count):
+    logic_of_adder = CellLogic("FA_X1", inputs_of(fa_x1), fa_x1.FUNCTIONS)
+    assert characterise.moved(logic_of_adder, pin, side) == count
+
+
+def test_moved_refuses_a_step_that_moves_nothing():
+    with pytest.raises(LogicError, match="moves no output"):
+        characterise.moved(CellLogic("AND_T", ["A", "B"], {"Y": "A&B"}), "A", state(B=0))
+
+
+# table assembly
+
+SLOW, FAST = state(B=0, CIN=1), state(B=1, CIN=0)
+ASSEMBLY_ARC = Arc("A", "SUM", "positive_unate", (SLOW, FAST))
+
+
+def filled(figures):
+    """PulseResults at every table point from each state's (delay, slew, energy) in ps and fJ."""
+    data = {}
+    for side, (delay, slew, drawn) in figures.items():
+        for row, input_slew in enumerate(characterise.SLEWS):
+            for column, load in enumerate(LOADS):
+                offset = row + 10 * column
+                edges = {edge: Edge(edge == "rise", (delay + offset) * PS, (slew + offset) * PS, 100 * PS)
+                         for edge in ("rise", "fall")}
+                energy = {edge: (drawn + offset) * 1e-15 for edge in ("rise", "fall")}
+                data[("A", "SUM", side, input_slew * characterise.NS, load * characterise.PF)] = PulseResult(
+                    edges, energy, {})
+    return data
+
+
+@pytest.mark.parametrize("states", [(SLOW, FAST), (FAST, SLOW)])
+def test_assembly_takes_delay_and_slew_from_the_slowest_state(states):
+    data = filled({SLOW: (120, 30, 40), FAST: (100, 50, 60)})
+    tables = characterise.assemble(ASSEMBLY_ARC, "rise", states, data, LOADS, {SLOW: 1, FAST: 1})
+    assert tables["delay"][2][3] == pytest.approx((120 + 32) * 1e-3)
+    assert tables["slew"][2][3] == pytest.approx((30 + 32) * 1e-3)
+    assert tables["energy"][2][3] == pytest.approx((60 + 32) * 1e-3)
+
+
+@pytest.mark.parametrize("states", [(SLOW, FAST), (FAST, SLOW)])
+def test_assembly_with_the_figures_swapped(states):
+    data = filled({SLOW: (100, 50, 60), FAST: (120, 30, 40)})
+    tables = characterise.assemble(ASSEMBLY_ARC, "fall", states, data, LOADS, {SLOW: 1, FAST: 1})
+    assert tables["delay"][0][0] == pytest.approx(0.120)
+    assert tables["slew"][0][0] == pytest.approx(0.030)
+    assert tables["energy"][6][6] == pytest.approx((60 + 66) * 1e-3)
+
+
+@pytest.mark.parametrize("states", [(SLOW, FAST), (FAST, SLOW)])
+def test_assembly_divides_each_energy_by_the_outputs_it_moves(states):
+    data = filled({SLOW: (120, 30, 100), FAST: (100, 50, 80)})
+
+    # 100 fJ shared by two outputs is less than 80 fJ booked whole
+    tables = characterise.assemble(ASSEMBLY_ARC, "rise", states, data, LOADS, {SLOW: 2, FAST: 1})
+    assert tables["energy"][0][0] == pytest.approx(0.080)
+    tables = characterise.assemble(ASSEMBLY_ARC, "rise", states, data, LOADS, {SLOW: 1, FAST: 2})
+    assert tables["energy"][0][0] == pytest.approx(0.100)
+
+
+def test_assembly_without_a_state_or_a_point_fails():
+    data = filled({SLOW: (120, 30, 40)})
+    with pytest.raises(MeasurementError, match="no side state"):
+        characterise.assemble(ASSEMBLY_ARC, "rise", (), data, LOADS, {SLOW: 1})
+    with pytest.raises(MeasurementError, match="no pulse"):
+        characterise.assemble(ASSEMBLY_ARC, "rise", (SLOW, FAST), data, LOADS, {SLOW: 1, FAST: 1})
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a table that merges a step moving one output with a step "
+                   "moving two keeps the larger share, so a tool that adds the outputs counts the second step 1.5 times")
+def test_step_is_booked_once_where_a_table_merges_unequal_steps():
+    # Y = A^B moves on every step of A and Z = A&B only with B high, and every step draws 40 fJ
+    gate = CellLogic("HALF_T", ["A", "B"], {"Y": "A^B", "Z": "A&B"})
+    arcs = [arc for arc in gate.arcs() if arc.pin == "A"]
+    assert sorted((arc.output, arc.states) for arc in arcs) == [
+        ("Y", (state(B=0),)), ("Y", (state(B=1),)), ("Z", (state(B=1),))]
+    energy = {}
+    for arc in arcs:
+        data = {}
+        for input_slew in characterise.SLEWS:
+            for load in LOADS:
+                edges = {edge: Edge(edge == "rise", 50 * PS, 20 * PS, 100 * PS) for edge in ("rise", "fall")}
+                data[("A", arc.output, arc.states[0], input_slew * characterise.NS, load * characterise.PF)] = \
+                    PulseResult(edges, {"rise": 40e-15, "fall": 40e-15}, {})
+        shares = {arc.states[0]: characterise.moved(gate, "A", arc.states[0])}
+        tables = characterise.assemble(arc, "rise", arc.states, data, LOADS, shares)
+
+        # the library keeps the larger sense under one internal power group
+        energy[arc.output] = max(energy.get(arc.output, 0.0), tables["energy"][0][0])
+
+    # a step of A with B high moves Y and Z
+    assert energy["Y"] + energy["Z"] == pytest.approx(0.040)
+
+
+# pin capacitance
+
+def charged(charges):
+    """Screen results of pin A at the smallest point, from each state's (rise, fall) charge in fC."""
+    point = characterise.screen_points(LOADS)[0]
+    found = {("B", "SUM", SLOW) + point: PulseResult({}, {}, {"rise": 1e-12, "fall": 1e-12})}
+    for side, (rise, fall) in charges.items():
+        found[("A", "SUM", side) + point] = PulseResult({}, {}, {"rise": rise * 1e-15, "fall": fall * 1e-15})
+    found[("A", "SUM", SLOW) + characterise.screen_points(LOADS)[1]] = PulseResult(
+        {}, {}, {"rise": 1e-12, "fall": 1e-12})
+    found[("leakage", SLOW)] = 1e-9
+    return found, point
+
+
+@pytest.mark.parametrize("charges", [{SLOW: (9.0, 5.4), FAST: (7.2, 7.2)}, {FAST: (7.2, 7.2), SLOW: (9.0, 5.4)}])
+def test_pin_capacitance_is_the_largest_charge_of_each_ramp(charges):
+    screen, point = charged(charges)
+    capacitance = characterise.pin_capacitance(screen, "A", point, 1.8)
+    assert capacitance["rise"] == pytest.approx(0.005)
+    assert capacitance["fall"] == pytest.approx(0.004)
+
+
+def test_pin_capacitance_without_a_pulse_fails():
+    screen, point = charged({SLOW: (9.0, 5.4)})
+    with pytest.raises(MeasurementError, match="no pulse on CIN"):
+        characterise.pin_capacitance(screen, "CIN", point, 1.8)
+
+
+# the sign of the pin charge
+
+@pytest.mark.parametrize("rise_peak, fall_peak", [(-1e-9, PIN_FALL_PEAK), (PIN_RISE_PEAK, -1e-9),
+                                                   (-PIN_RISE_PEAK, -PIN_FALL_PEAK), (0.0, PIN_FALL_PEAK)])
+def test_pulse_with_a_reversed_or_no_pin_current_fails(tmp_path, rise_peak, fall_peak):
+    path = write_pulse_file(tmp_path / "point0000.txt", SETTLED_OUTPUT, pin_peaks=(rise_peak, fall_peak))
+    with pytest.raises(MeasurementError, match="must draw a positive charge"):
+        characterise.measure_pulse(path, PULSE, VDD)
+
+
+def test_pulse_with_a_small_pin_charge_passes(tmp_path):
+    path = write_pulse_file(tmp_path / "point0000.txt", SETTLED_OUTPUT, pin_peaks=(1e-9, 1e-9))
+    result = characterise.measure_pulse(path, PULSE, VDD)
+    assert result.charge["rise"] == pytest.approx(0.5 * 1e-9 * PULSE.ramp, rel=1e-9)
+    assert result.charge["fall"] == pytest.approx(0.5 * 1e-9 * PULSE.ramp, rel=1e-9)
+
+
+# energy over the senses of one pin
+
+def exclusive_result(positive, negative, order):
+    """An exclusive or whose two arcs from A carry the given energy offsets, listed in the given order."""
+    cell_logic = CellLogic("XOR_T", ["A", "B"], {"Y": "A^B"})
+    arcs = [arc for arc in cell_logic.check_every_pin_has_an_arc()]
+    result = CellResult("XOR_T", TT, ["A", "B"], ["Y"], {"Y": "A^B"}, LOADS, arcs if order else arcs[::-1])
+    for arc in arcs:
+        offset = {"positive_unate": positive, "negative_unate": negative}[arc.sense]
+        for edge in ("rise", "fall"):
+            result.tables[(arc.key, edge)] = {"delay": [[0.1] * 7] * 7, "slew": [[0.1] * 7] * 7}
+            result.energy[(arc.key, edge)] = [[offset(row, column) for column in range(7)] for row in range(7)]
+    result.capacitance = {"A": {"rise": 0.002, "fall": 0.002}, "B": {"rise": 0.002, "fall": 0.002}}
+    result.leakage = {state(A=0, B=0): 1e-9}
+    return result
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_library_energy_is_the_larger_sense_at_every_point(tmp_path, order):
+    # the positive sense is larger in the first row, the negative one elsewhere
+    result = exclusive_result(lambda row, column: 0.05 if row == 0 else 0.01,
+                              lambda row, column: 0.02 + 0.001 * column, order)
+    path = tmp_path / "xor.lib"
+    liberty.write(path, TT, {"XOR_T": result}, {"XOR_T": 5.0}, characterise.SLEWS, "tests")
+    power = [group for group in liberty.read(path).one("cell", "XOR_T").one("pin", "Y").find("internal_power")
+             if group.attributes["related_pin"] == "A"]
+    assert len(power) == 1
+    for group in ("rise_power", "fall_power"):
+        rows = liberty.lookup(power[0].one(group))[2]
+        assert rows[0][3] == pytest.approx(0.05)
+        assert rows[4][3] == pytest.approx(0.023)

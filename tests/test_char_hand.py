@@ -8,7 +8,9 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from jetboothtile.char import liberty
+from jetboothtile.cells import fa_x1
+from jetboothtile.char import characterise, liberty
+from jetboothtile.char.logic import CellLogic
 
 DECK = ROOT / "tests" / "cases" / "hand_edge_fa_x1.sp"
 NETLIST = ROOT / "build" / "extracted" / "FA_X1.spice"
@@ -100,11 +102,16 @@ def test_slew_agrees_with_the_hand_edge(hand, carry, edge):
 def test_energy_is_the_supply_energy_less_the_load(hand, carry):
     _, rise = point(carry[1], "rise_power")
     _, fall = point(carry[1], "fall_power")
-    table = (rise + fall) * 1e-12
+
+    # every CIN step that moves COUT moves SUM too, so COUT carries half of it
+    adder = CellLogic("FA_X1", ["A", "B", "CIN"], fa_x1.FUNCTIONS)
+    shares = {characterise.moved(adder, "CIN", (("A", a), ("B", b))) for a, b in ((0, 1), (1, 0))}
+    assert shares == {2}
+    table = (rise + fall) * 1e-12 * 2
     load = LOAD_PF * 1e-12 * VDD ** 2
     internal = [-hand[f"charge_{state}"] * VDD - load for state in ("low", "high")]
-    print(f"rise plus fall: table {table * 1e15:.2f} fJ, hand {[round(value * 1e15, 2) for value in internal]} fJ, "
-          f"C V squared {load * 1e15:.2f} fJ")
+    print(f"rise plus fall, times the 2 outputs that share it: table {table * 1e15:.2f} fJ, "
+          f"hand {[round(value * 1e15, 2) for value in internal]} fJ, C V squared {load * 1e15:.2f} fJ")
     assert abs(table - max(internal)) <= ENERGY_SHARE * max(internal)
 
 

@@ -53,6 +53,41 @@ def test_worst_delay_to_a_missing_output_fails():
         datasheet.worst_delay(cell([[1.0, 1.0], [1.0, 1.0]], [[2.0, 2.0], [2.0, 2.0]]), "Z", 0.05, 0.005)
 
 
+# largest energy
+
+def powered(first, second):
+    """A made-up cell whose internal power from A and from B to Y has the given (rise, fall) tables."""
+    def power(pin, tables):
+        groups = []
+        for group, rows in zip(("rise_power", "fall_power"), tables):
+            values = ", ".join(f'"{row[0]}, {row[1]}"' for row in rows)
+            groups.append(f'{group} ("e") {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01"); values ({values}); }}')
+        return f'internal_power () {{ related_pin : "{pin}"; {" ".join(groups)} }}'
+    text = f'cell ("TWO") {{ pin ("Y") {{ direction : output; {power("A", first)} {power("B", second)} }} }}'
+    return liberty.parse(text)
+
+
+FLAT = [[0.010, 0.010], [0.010, 0.010]]
+RISING = [[0.004, 0.004], [0.030, 0.030]]
+
+
+@pytest.mark.parametrize("first, second", [((FLAT, FLAT), (RISING, RISING)), ((RISING, RISING), (FLAT, FLAT))])
+def test_largest_energy_takes_the_larger_pin_in_either_order(first, second):
+    # the flat tables are larger at the fast slew and the rising ones at the slow slew
+    assert datasheet.largest_energy(powered(first, second), 0.01, 0.005) == pytest.approx(20.0)
+    assert datasheet.largest_energy(powered(first, second), 0.1, 0.005) == pytest.approx(60.0)
+
+
+def test_largest_energy_adds_rise_and_fall():
+    cell_group = powered((FLAT, RISING), (FLAT, FLAT))
+    assert datasheet.largest_energy(cell_group, 0.1, 0.005) == pytest.approx(40.0)
+
+
+def test_largest_energy_without_power_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no internal power"):
+        datasheet.largest_energy(cell([[1.0, 1.0], [1.0, 1.0]], [[2.0, 2.0], [2.0, 2.0]]), 0.05, 0.005)
+
+
 # swing bench output
 
 def test_swing_levels_are_read(tmp_path):

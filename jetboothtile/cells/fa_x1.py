@@ -23,8 +23,8 @@ halves share six gate columns through joins across the VPWR rail, so every gate 
 contacted 0.48 um, and the outputs sit 0.34 um from their inverter's gate pad so that they cross
 the pad rows on li1. Its pfets are 0.72 um wide against fa_1's 0.42 um, which makes it faster and
 puts more gate charge on every input, and its extracted netlist holds 6.10 um2 of source and drain
-against fa_1's 4.66 um2. Both add to the switched charge, so its largest arc energy is 2.4 times the
-figure in the kit's Liberty, which another flow characterised. Every nfet is the low-threshold
+against fa_1's 4.66 um2. Both add to the switched charge, so its largest energy of a pin and output
+is above the figure in the kit's Liberty, which another flow characterised. Every nfet is the low-threshold
 nfet_01v8_lvt, which the library uses in every cell so that a node pulled up through an nfet keeps
 half the supply at the slow corners, and its off current sets the leakage.
 """

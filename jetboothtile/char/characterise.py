@@ -51,6 +51,7 @@ class CellResult:
     capacitance: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     chosen: dict = field(default_factory=dict)
+    legal: str = None
 
 
 def measure_pulse(path, job, vdd):
@@ -85,8 +86,15 @@ def measure_pulse(path, job, vdd):
         load_energy = job.load * vdd * vdd if output_rising else 0.0
         energy[name] = measure.internal_energy(time_points, current, vdd, start, stop, before, after, switch,
                                                load_energy)
-        charge["rise" if input_rising else "fall"] = abs(measure.pin_charge(time_points, pin_current, 0.0 if
-                                                                            input_rising else start, stop))
+
+        # a rising ramp charges the pin and a falling one discharges it
+        delivered = measure.pin_charge(time_points, pin_current, 0.0 if input_rising else start, stop)
+        drawn = delivered if input_rising else -delivered
+        ramp = "rise" if input_rising else "fall"
+        if not drawn > 0:
+            raise MeasurementError(f"{path}: the {ramp} ramp of {job.pin} draws {drawn:.4g} C, where a pin must "
+                                   "draw a positive charge")
+        charge[ramp] = drawn
     return PulseResult(edges, energy, charge)
 
 
@@ -201,6 +209,56 @@ def settling(arc, screened, loads, load):
                                    max(edge.settle for edge in large) * load / large_load)
 
 
+def moved(logic, pin, state):
+    """Number of outputs that a step of pin moves from the side state, which share its energy."""
+    low, high = dict(state, **{pin: 0}), dict(state, **{pin: 1})
+    count = sum(1 for output in logic.functions if logic.output(output, low) != logic.output(output, high))
+    if count == 0:
+        raise LogicError(f"{logic.name}: a step of {pin} from {dict(state)} moves no output")
+    return count
+
+
+def assemble(arc, edge, states, data, loads, shares):
+    """Delay, slew and energy tables of one arc and output edge, in ns and pJ, from its filled states.
+
+    At every point the delay and slew come from the slowest state, and the energy is the largest
+    share over the states: each state's internal energy divided by the number of outputs that its
+    step moves (shares), so that a step is booked once over the outputs.
+    """
+    if not states:
+        raise MeasurementError(f"{arc.key} {edge}: no side state to fill the table from")
+    tables = {"delay": [], "slew": [], "energy": []}
+    for input_slew in SLEWS:
+        rows = {name: [] for name in tables}
+        for load in loads:
+            candidates = []
+            for state in states:
+                point = (arc.pin, arc.output, state, input_slew * NS, load * PF)
+                if point not in data:
+                    raise MeasurementError(f"{arc.key} {edge}: no pulse at {input_slew:g} ns and "
+                                           f"{load * 1000:g} fF for {dict(state)}")
+                candidates.append((data[point], shares[state]))
+            slowest = max(candidates, key=lambda candidate: candidate[0].edges[edge].delay)[0]
+            rows["delay"].append(slowest.edges[edge].delay / NS)
+            rows["slew"].append(slowest.edges[edge].slew / NS)
+            rows["energy"].append(max(pulse.energy[edge] / share for pulse, share in candidates) / PF)
+        for name in tables:
+            tables[name].append(rows[name])
+    return tables
+
+
+def pin_capacitance(screened, pin, point, vdd):
+    """Capacitance of a pin in pF for each ramp, the largest charge over the pulses at one point."""
+    charges = {"rise": [], "fall": []}
+    for key, pulse in screened.items():
+        if key[0] == pin and key[3:] == point:
+            for ramp in charges:
+                charges[ramp].append(pulse.charge[ramp])
+    if not charges["rise"]:
+        raise MeasurementError(f"no pulse on {pin} to take its capacitance from")
+    return {ramp: max(values) / vdd / PF for ramp, values in charges.items()}
+
+
 def characterise(modules, corners, extracted, work, workers, models, only=None):
     """Characterise each cell module at each corner; return CellResults by (cell, corner name).
 
@@ -234,7 +292,8 @@ def characterise(modules, corners, extracted, work, workers, models, only=None):
             key = (module.NAME, corner.name)
             groups[key] = dict(corner=corner, models=models, netlist=netlist, ports=ports, inputs=inputs,
                                outputs=outputs, jobs=jobs)
-            results[key] = CellResult(module.NAME, corner, inputs, outputs, dict(module.FUNCTIONS), module.LOADS, arcs)
+            results[key] = CellResult(module.NAME, corner, inputs, outputs, dict(module.FUNCTIONS), module.LOADS, arcs,
+                                      legal=getattr(module, "LEGAL", None))
     screened = run_phase("screen", groups, work, workers)
 
     # plan the fill: the whole table for the slowest side states of each arc and edge
@@ -258,40 +317,22 @@ def characterise(modules, corners, extracted, work, workers, models, only=None):
         fill[key] = dict(groups[key], jobs=jobs)
     filled = run_phase("fill", fill, work, workers)
 
-    # tables from the slowest chosen state at every point
+    # tables from the chosen states at every point
     for key, result in results.items():
         data = dict(screened[key])
         data.update(filled[key])
+        logic = CellLogic(result.name, result.inputs, result.functions, result.legal)
         for arc in result.arcs:
+            shares = {state: moved(logic, arc.pin, state) for state in arc.states}
             for edge in ("rise", "fall"):
-                delay, slew, energy = [], [], []
-                for input_slew in SLEWS:
-                    rows = [[], [], []]
-                    for load in result.loads:
-                        candidates = [data[(arc.pin, arc.output, state, input_slew * NS, load * PF)]
-                                      for state in result.chosen[(arc.key, edge)]]
-                        worst = max(candidates, key=lambda pulse: pulse.edges[edge].delay)
-                        rows[0].append(worst.edges[edge].delay / NS)
-                        rows[1].append(worst.edges[edge].slew / NS)
-                        rows[2].append(worst.energy[edge] / PF)
-                    delay.append(rows[0])
-                    slew.append(rows[1])
-                    energy.append(rows[2])
-                result.tables[(arc.key, edge)] = {"delay": delay, "slew": slew}
-                result.energy[(arc.key, edge)] = energy
+                tables = assemble(arc, edge, result.chosen[(arc.key, edge)], data, result.loads, shares)
+                result.tables[(arc.key, edge)] = {"delay": tables["delay"], "slew": tables["slew"]}
+                result.energy[(arc.key, edge)] = tables["energy"]
 
-        # pin capacitance: the largest charge over every screened state at the smallest point
-        slew, load = screen_points(result.loads)[0]
+        # pin capacitance at the smallest screen point
         for pin in [name for name in result.inputs if any(arc.pin == name for arc in result.arcs)]:
-            charges = {"rise": [], "fall": []}
-            for point, pulse in screened[key].items():
-                if point[0] == pin and point[3:] == (slew, load):
-                    for edge in charges:
-                        charges[edge].append(pulse.charge[edge])
-            if not charges["rise"]:
-                raise MeasurementError(f"{result.name}: no pulse on {pin} to take its capacitance from")
-            vdd = result.corner.vdd
-            result.capacitance[pin] = {edge: max(values) / vdd / PF for edge, values in charges.items()}
+            result.capacitance[pin] = pin_capacitance(screened[key], pin, screen_points(result.loads)[0],
+                                                      result.corner.vdd)
 
         # leakage of every legal state, in W
         for point, value in screened[key].items():

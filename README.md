@@ -74,7 +74,9 @@ qn; z_n is now the inverse of z_p, which is the same function with four fewer de
 | BENC | dense (run Q) | 18 | 45.04 | 5.14 (xor2_1) | 45.043 | 19.516 | 0.4701 | 186.02 |
 
 The delay is the slowest arc and the energy the largest arc at the datasheets' table point (input
-slew 0.0531 ns, load 8.85 fF) in the tt Liberty. Runs:
+slew 0.0531 ns, load 8.85 fF) in the tt Liberty. Both runs booked a step's whole energy under every
+output that it moved, before the characteriser shared it among them, so their energies are not
+comparable with the current datasheets. Runs:
 
 | run | what was run | on |
 |---|---|---|
@@ -140,14 +142,35 @@ jetboothtile char --corners tt --cell FA_X1 --jobs 4   # one cell at one corner
 | index | the kit's seven slews (0.01 to 1.5 ns) by the kit fa_1's seven loads (0.5 to 157 fF) |
 | side state | the slowest legal one of each arc and output edge, found in two passes |
 | pin capacitance | charge drawn through the pin over the swing, the largest of its side states |
-| internal energy | supply energy of a rise and a fall, less leakage and the load's C V squared |
+| internal energy | supply energy of a rise and a fall, less leakage and the load's C V squared, shared equally among the outputs that the input step moves |
 | leakage | one operating point for every legal input state |
 
 The two passes work as follows. Every side state that sensitises an arc is first simulated at two
 table points, the smallest slew and load and the largest. The whole table is then filled for the
-slowest state of each arc and output edge, and for every state within 5% of it at either point, and
-each table entry is the slowest of those states there. A non-unate pin gets one timing group for
-each sense, as in the kit. Each transient is a pulse on one pin with only the measured output
+slowest state of each arc and output edge, and for every state within 5% of it at either point. A
+non-unate pin gets one timing group for each sense, as in the kit. At every table point the figures
+come from those filled states as follows.
+
+| figure | taken from |
+|---|---|
+| delay | the slowest state |
+| slew | the same state as the delay, so a delay and its slew belong to one waveform |
+| energy | the largest share over the states, for each sense, and the larger sense under the pin's one `internal_power` group |
+| pin capacitance | the largest charge over every screened state of the pin, at the smallest slew and load |
+
+A step that moves several outputs is booked once: its energy, measured with the table's output
+loaded, is divided by the number of outputs that the step moves, and each of them carries that
+share. A power tool that adds the internal power of every output that switches therefore counts
+the step once. FA_X1's A step with B high and CIN low moves SUM and COUT, so each carries half of
+it, and a BENC step of B2 with B1 and B0 low moves four outputs, so each carries a quarter. The
+kit's fa_1 Liberty books such a step the same way: its SUM rise and COUT fall energies from A
+agree to 0.01% at tt. The tables carry no `when` condition, so a table that merges steps moving
+different numbers of outputs keeps the larger share, and a power tool that adds the outputs then
+counts the steps that move more of them more than once. FA_X1's SUM tables from A, B and CIN are
+such tables: each merges steps that move SUM alone with steps that move COUT too. Internal power
+groups with a `when` condition for each side state would book every step exactly, and the
+characteriser does not write them yet (a listed miss in tests/test_char.py). An input step that
+moves no output is not booked, as the Liberty has no internal power on input pins. Each transient is a pulse on one pin with only the measured output
 loaded, so one run gives both edges. Runs are grouped into ngspice sessions of 100 to 300 points,
 each with one thread and seed 1, spread over the usable cores (`--jobs` sets the count). The
 command prints each finished session with the points done of the points planned, and stops with a
@@ -157,7 +180,8 @@ has not settled.
 Sign-off checks the libraries against its own ngspice runs (the liberty and arcs checks of
 signoff/cells.toml), and the rebuilt check holds the committed libraries and models equal to those
 that `make test` builds again. The package tests compare one FA_X1 table point with a deck written
-by hand (tests/cases/hand_edge_fa_x1.sp) and its energy with the supply energy less C V squared.
+by hand (tests/cases/hand_edge_fa_x1.sp), and its energy share, times the two outputs that share
+it, with the deck's supply energy less C V squared.
 `make kit-point` characterises one arc of the kit's sky130_fd_sc_hd__fa_1, extracted the same way,
 and sets it beside the kit's own tt Liberty.
 

@@ -53,22 +53,22 @@ Worst delay to each output over every arc and both edges, at 0.0531329 ns input 
 
 ## Energy
 
-Rise plus fall internal energy of each arc, from the supplies less leakage and the load's C V squared, at the same point (run C), in fJ.
+Rise plus fall internal energy of each related pin and output, from the supplies less leakage and the load's C V squared, at the same point (run C), in fJ. A step that moves several outputs shares its energy equally among them, so the energy of one input step is the sum over the outputs that it moves. Each figure is the largest share over the side states that the Liberty table was filled from.
 
 | related pin | output | tt | ss |
 |---|---|---|---|
-| B0 | X | 96.80 | 76.86 |
-| B0 | X2 | 99.17 | 78.03 |
-| B0 | Z | 140.47 | 110.61 |
-| B0 | ZN | 139.68 | 110.27 |
-| B1 | X | 135.34 | 107.69 |
-| B1 | X2 | 137.92 | 109.15 |
-| B1 | Z | 177.10 | 140.57 |
-| B1 | ZN | 176.85 | 140.43 |
-| B2 | NEG | 104.11 | 42.67 |
-| B2 | X2 | 186.02 | 147.72 |
-| B2 | Z | 185.60 | 147.47 |
-| B2 | ZN | 184.83 | 147.09 |
+| B0 | X | 48.40 | 38.43 |
+| B0 | X2 | 49.58 | 39.01 |
+| B0 | Z | 46.82 | 36.87 |
+| B0 | ZN | 46.56 | 36.76 |
+| B1 | X | 67.67 | 53.84 |
+| B1 | X2 | 68.96 | 54.58 |
+| B1 | Z | 59.03 | 46.86 |
+| B1 | ZN | 58.95 | 46.81 |
+| B2 | NEG | 74.18 | 59.98 |
+| B2 | X2 | 46.50 | 36.93 |
+| B2 | Z | 46.40 | 36.87 |
+| B2 | ZN | 46.21 | 36.77 |
 
 ## Leakage
 
@@ -110,7 +110,7 @@ At tt and the same table point. BENC's figures come from runs A and C, sky130_fd
 |---|---|---|---|
 | area (um2) | 45.04 | 8.758 | 5.14 |
 | worst delay (ns) | 0.4701 | 0.2271 | 2.07 |
-| largest rise plus fall energy of an arc (fJ) | 186 | 16.91 | 11.00 |
+| largest rise plus fall energy of a pin and output (fJ) | 74.18 | 16.91 | 4.39 |
 | mean leakage (nW) | 4.434 | 0.004278 | 1036.61 |
 
 The kit has no Booth encoder, so BENC is set beside xor2_1, the gate at the heart of its X output. BENC does more: it makes five outputs, each through a two-finger buffer sized for a partial-product row, so it is larger, slower to X and spends more energy than one exclusive or. The B1 input drives the sources of both pass XNORs as well as gates, which is why its capacitance is the largest. The cell is 18 sites: the two pass XNORs keep a 0.68 um gate pitch so that their four local nets can cross between gate pads on li1, and the rest sits on the template's dense pitches. Its leakage is that of the low-threshold nfet_01v8_lvt used in every cell.
@@ -132,7 +132,7 @@ The kit has no Booth encoder, so BENC is set beside xor2_1, the gate at the hear
 
 | run | command | made |
 |---|---|---|
-| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 08:08 UTC on 4cf065b with uncommitted changes |
-| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 08:10 UTC on 4cf065b with uncommitted changes |
-| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 f9efe99bdde1), lib/jetboothtile__ss_100C_1v60.lib (sha256 77fba792e38e) |
-| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 08:06 UTC on 4cf065b with uncommitted changes |
+| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 12:07 UTC on 170409b with uncommitted changes |
+| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 12:09 UTC on 170409b with uncommitted changes |
+| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 e0460a3189a6), lib/jetboothtile__ss_100C_1v60.lib (sha256 dc0f5ad9a6eb) |
+| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 11:55 UTC on 170409b with uncommitted changes |

@@ -44,16 +44,16 @@ Worst delay to each output over every arc and both edges, at 0.0531329 ns input 
 
 ## Energy
 
-Rise plus fall internal energy of each arc, from the supplies less leakage and the load's C V squared, at the same point (run C), in fJ.
+Rise plus fall internal energy of each related pin and output, from the supplies less leakage and the load's C V squared, at the same point (run C), in fJ. A step that moves several outputs shares its energy equally among them, so the energy of one input step is the sum over the outputs that it moves. Each figure is the largest share over the side states that the Liberty table was filled from.
 
 | related pin | output | tt | ss |
 |---|---|---|---|
-| A | COUT | 49.85 | 40.12 |
-| A | SUM | 61.15 | 48.69 |
-| B | COUT | 51.17 | 41.33 |
-| B | SUM | 61.78 | 49.36 |
-| CIN | COUT | 43.62 | 36.42 |
-| CIN | SUM | 54.58 | 43.63 |
+| A | COUT | 24.93 | 20.06 |
+| A | SUM | 43.19 | 34.39 |
+| B | COUT | 25.59 | 20.67 |
+| B | SUM | 42.85 | 34.22 |
+| CIN | COUT | 23.57 | 18.98 |
+| CIN | SUM | 38.41 | 30.71 |
 
 ## Leakage
 
@@ -97,10 +97,10 @@ At tt and the same table point. FA_X1's figures come from runs A and C, sky130_f
 |---|---|---|---|
 | area (um2) | 25.02 | 20.02 | 1.25 |
 | worst delay (ns) | 0.3452 | 0.5757 | 0.60 |
-| largest rise plus fall energy of an arc (fJ) | 61.78 | 25.95 | 2.38 |
+| largest rise plus fall energy of a pin and output (fJ) | 43.19 | 25.95 | 1.66 |
 | mean leakage (nW) | 0.6754 | 0.007299 | 92.53 |
 
-FA_X1 is 10 sites on the dense template, 1.25 times fa_1's area in a double-height cell. Both halves share six gate columns through joins across the VPWR rail, so every gate pitch is the contacted 0.48 um, and the outputs sit 0.34 um from their inverter's gate pad so that they cross the pad rows on li1. Its pfets are 0.72 um wide against fa_1's 0.42 um, which makes it faster and puts more gate charge on every input, and its extracted netlist holds 6.10 um2 of source and drain against fa_1's 4.66 um2. Both add to the switched charge, so its largest arc energy is 2.4 times the figure in the kit's Liberty, which another flow characterised. Every nfet is the low-threshold nfet_01v8_lvt, which the library uses in every cell so that a node pulled up through an nfet keeps half the supply at the slow corners, and its off current sets the leakage.
+FA_X1 is 10 sites on the dense template, 1.25 times fa_1's area in a double-height cell. Both halves share six gate columns through joins across the VPWR rail, so every gate pitch is the contacted 0.48 um, and the outputs sit 0.34 um from their inverter's gate pad so that they cross the pad rows on li1. Its pfets are 0.72 um wide against fa_1's 0.42 um, which makes it faster and puts more gate charge on every input, and its extracted netlist holds 6.10 um2 of source and drain against fa_1's 4.66 um2. Both add to the switched charge, so its largest energy of a pin and output is above the figure in the kit's Liberty, which another flow characterised. Every nfet is the low-threshold nfet_01v8_lvt, which the library uses in every cell so that a node pulled up through an nfet keeps half the supply at the slow corners, and its off current sets the leakage.
 
 ## Sign-off
 
@@ -119,7 +119,7 @@ FA_X1 is 10 sites on the dense template, 1.25 times fa_1's area in a double-heig
 
 | run | command | made |
 |---|---|---|
-| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 08:08 UTC on 4cf065b with uncommitted changes |
-| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 08:10 UTC on 4cf065b with uncommitted changes |
-| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 f9efe99bdde1), lib/jetboothtile__ss_100C_1v60.lib (sha256 77fba792e38e) |
-| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 08:06 UTC on 4cf065b with uncommitted changes |
+| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 12:07 UTC on 170409b with uncommitted changes |
+| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 12:09 UTC on 170409b with uncommitted changes |
+| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 e0460a3189a6), lib/jetboothtile__ss_100C_1v60.lib (sha256 dc0f5ad9a6eb) |
+| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 11:55 UTC on 170409b with uncommitted changes |
