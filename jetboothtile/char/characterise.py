@@ -51,7 +51,7 @@ class CellResult:
     capacitance: dict = field(default_factory=dict)
     leakage: dict = field(default_factory=dict)
     chosen: dict = field(default_factory=dict)
-    legal: str = None
+    shares: dict = field(default_factory=dict)
 
 
 def measure_pulse(path, job, vdd):
@@ -292,8 +292,12 @@ def characterise(modules, corners, extracted, work, workers, models, only=None):
             key = (module.NAME, corner.name)
             groups[key] = dict(corner=corner, models=models, netlist=netlist, ports=ports, inputs=inputs,
                                outputs=outputs, jobs=jobs)
-            results[key] = CellResult(module.NAME, corner, inputs, outputs, dict(module.FUNCTIONS), module.LOADS, arcs,
-                                      legal=getattr(module, "LEGAL", None))
+            results[key] = CellResult(module.NAME, corner, inputs, outputs, dict(module.FUNCTIONS), module.LOADS, arcs)
+
+            # outputs that share each step's energy, known before anything runs
+            for arc in arcs:
+                for state in arc.states:
+                    results[key].shares[(arc.pin, state)] = moved(logic, arc.pin, state)
     screened = run_phase("screen", groups, work, workers)
 
     # plan the fill: the whole table for the slowest side states of each arc and edge
@@ -321,9 +325,8 @@ def characterise(modules, corners, extracted, work, workers, models, only=None):
     for key, result in results.items():
         data = dict(screened[key])
         data.update(filled[key])
-        logic = CellLogic(result.name, result.inputs, result.functions, result.legal)
         for arc in result.arcs:
-            shares = {state: moved(logic, arc.pin, state) for state in arc.states}
+            shares = {state: result.shares[(arc.pin, state)] for state in arc.states}
             for edge in ("rise", "fall"):
                 tables = assemble(arc, edge, result.chosen[(arc.key, edge)], data, result.loads, shares)
                 result.tables[(arc.key, edge)] = {"delay": tables["delay"], "slew": tables["slew"]}
