@@ -385,30 +385,24 @@ def test_slowest_without_finite_values_fails(values):
 
 # sessions
 
-@pytest.mark.parametrize("count, share, sizes", [
-    (99, 1, [99]),
-    (99, 4, [99]),
-    (100, 1, [100]),
-    (300, 1, [300]),
-    (301, 1, [151, 150]),
-    (601, 1, [201, 200, 200]),
-    (199, 2, [199]),
-    (200, 2, [100, 100]),
-    (250, 10, [125, 125]),
-    (300, 10, [100, 100, 100]),
+@pytest.mark.parametrize("costs, target, runs", [
+    ([1, 1, 1, 1], 2, [[0, 1], [2, 3]]),
+    ([1, 1, 1, 1], 1.999, [[0], [1], [2], [3]]),
+    ([1, 1, 1, 1], 4, [[0, 1, 2, 3]]),
+    ([5, 1, 1, 5], 6, [[0, 1], [2, 3]]),
+    ([1, 5, 5, 1], 6, [[0, 1], [2, 3]]),
+    ([1, 1, 5, 1], 3, [[0, 1], [2], [3]]),
+    ([10], 3, [[0]]),
+    ([], 3, []),
 ])
-def test_split_sizes(count, share, sizes):
-    jobs = list(range(count))
-    sessions = characterise.split(jobs, share)
-    assert [len(session) for session in sessions] == sizes
-    assert list(itertools.chain(*sessions)) == jobs
+def test_sessions_cut_costs_into_runs_within_the_target(costs, target, runs):
+    assert characterise.sessions(costs, target) == runs
 
 
-@pytest.mark.parametrize("count, share, sessions", [(301, 3, 3), (601, 10, 6)])
-def test_split_keeps_every_session_within_its_bounds(count, share, sessions):
-    sizes = [len(session) for session in characterise.split(list(range(count)), share)]
-    assert len(sizes) == sessions
-    assert all(characterise.SESSION_LEAST <= size <= characterise.SESSION_MOST for size in sizes), sizes
+@pytest.mark.parametrize("costs, target", [([1, 1], 0), ([1, 1], -1), ([1, -1], 3)])
+def test_sessions_refuse_a_cost_that_is_not_positive(costs, target):
+    with pytest.raises(ValueError):
+        characterise.sessions(costs, target)
 
 
 # side states from the screen
@@ -417,17 +411,28 @@ LOADS = fa_x1.LOADS
 SIDES = [state(B=0, CIN=0), state(B=0, CIN=1), state(B=1, CIN=0), state(B=1, CIN=1)]
 
 
-def screened(arc, rise, fall=None, settle=None):
-    """PulseResults at both screen points, from each state's (small, large) delays and settling times in ps."""
+def screened(arc, rise, fall=None, settle=None, energy=None, steps=None, slews=None):
+    """PulseResults at both screen points, from each state's (small, large) delays, slews and settling
+    times in ps, energies in fJ (slews and energies by default the delays' numbers) and time steps of
+    each input direction.
+    """
     found = {}
     for side in arc.states:
         for point, (input_slew, load) in enumerate(characterise.screen_points(LOADS)):
-            edges = {}
+            edges, energies = {}, {}
             for name, table in (("rise", rise), ("fall", fall or rise)):
-                edges[name] = Edge(name == "rise", table[side][point] * PS, 20 * PS,
+                edges[name] = Edge(name == "rise", table[side][point] * PS,
+                                   (slews or {}).get((side, name), table[side])[point] * PS,
                                    (settle or {}).get((side, name), (40, 400))[point] * PS)
-            found[(arc.pin, arc.output, side, input_slew, load)] = PulseResult(edges, {}, {})
+                energies[name] = (energy or {}).get((side, name), table[side])[point] * 1e-15
+            counts = (steps or {}).get(side, ((100, 200), (100, 200)))
+            found[(arc.pin, arc.output, side, input_slew, load)] = PulseResult(
+                edges, energies, {}, {"rise": True, "fall": False},
+                {True: counts[0][point], False: counts[1][point]})
     return found
+
+
+EQUAL_SHARES = {side: 1 for side in SIDES}
 
 
 def test_choose_takes_the_slowest_at_either_screen_point():
@@ -435,45 +440,130 @@ def test_choose_takes_the_slowest_at_either_screen_point():
     rise = {SIDES[0]: (100, 400), SIDES[1]: (80, 500), SIDES[2]: (95.1, 300), SIDES[3]: (94.9, 300)}
     fall = {SIDES[0]: (50, 200), SIDES[1]: (50, 200), SIDES[2]: (50, 200), SIDES[3]: (60, 250)}
     results = screened(arc, rise, fall)
-    assert characterise.choose(arc, "rise", results, LOADS) == [SIDES[0], SIDES[2], SIDES[1]]
-    assert characterise.choose(arc, "fall", results, LOADS) == [SIDES[3]]
+    assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES) == [SIDES[0], SIDES[2], SIDES[1]]
+    assert characterise.choose(arc, "fall", results, LOADS, EQUAL_SHARES) == [SIDES[3]]
 
 
 def test_choose_ignores_the_order_of_the_states():
     rise = {SIDES[0]: (100, 400), SIDES[1]: (80, 500), SIDES[2]: (95.1, 300), SIDES[3]: (94.9, 300)}
     arc = Arc("A", "SUM", "positive_unate", tuple(reversed(SIDES)))
-    assert characterise.choose(arc, "rise", screened(arc, rise), LOADS) == [SIDES[0], SIDES[2], SIDES[1]]
+    assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES) == [SIDES[0], SIDES[2],
+                                                                                          SIDES[1]]
 
 
 def test_choose_with_the_screen_points_swapped():
     rise = {SIDES[0]: (400, 100), SIDES[1]: (500, 80), SIDES[2]: (300, 95.1), SIDES[3]: (300, 94.9)}
     for order in (SIDES, list(reversed(SIDES))):
         arc = Arc("A", "SUM", "positive_unate", tuple(order))
-        assert characterise.choose(arc, "rise", screened(arc, rise), LOADS) == [SIDES[1], SIDES[0], SIDES[2]]
+        assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES) == [SIDES[1], SIDES[0],
+                                                                                              SIDES[2]]
 
 
 def test_choose_with_one_state_slowest_at_both_points():
     rise = {SIDES[0]: (100, 500), SIDES[1]: (50, 200), SIDES[2]: (50, 200), SIDES[3]: (50, 200)}
     arc = Arc("A", "SUM", "positive_unate", tuple(SIDES))
-    assert characterise.choose(arc, "rise", screened(arc, rise), LOADS) == [SIDES[0]]
+    assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES) == [SIDES[0]]
 
 
-def test_fill_settling_comes_from_the_screen():
+def test_choose_keeps_a_state_of_the_largest_energy():
+    arc = Arc("A", "SUM", "positive_unate", tuple(SIDES))
+    rise = {SIDES[0]: (100, 500), SIDES[1]: (50, 200), SIDES[2]: (50, 200), SIDES[3]: (50, 200)}
+    for first, second in ((SIDES[1], SIDES[3]), (SIDES[3], SIDES[1])):
+        energy = {(SIDES[0], "rise"): (10, 10), (SIDES[2], "rise"): (10, 10), (first, "rise"): (30, 12),
+                  (second, "rise"): (12, 30)}
+        chosen = characterise.choose(arc, "rise", screened(arc, rise, energy=energy), LOADS, EQUAL_SHARES)
+        assert chosen == [SIDES[0], first, second]
+
+
+def test_choose_keeps_a_state_of_the_largest_slew():
+    arc = Arc("A", "SUM", "positive_unate", (SIDES[0], SIDES[1]))
+    rise = {SIDES[0]: (100, 500), SIDES[1]: (50, 200)}
+    energy = {(SIDES[0], "rise"): (20, 20), (SIDES[1], "rise"): (10, 10)}
+    for slower, chosen in (((30, 30), [SIDES[0]]), ((30, 90), [SIDES[0], SIDES[1]])):
+        slews = {(SIDES[0], "rise"): (40, 80), (SIDES[1], "rise"): slower}
+        results = screened(arc, rise, energy=energy, slews=slews)
+        assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES) == chosen
+
+
+def test_choose_compares_energy_shares_not_energies():
+    arc = Arc("A", "SUM", "positive_unate", tuple(SIDES))
+    rise = {SIDES[0]: (100, 500), SIDES[1]: (50, 200), SIDES[2]: (50, 200), SIDES[3]: (50, 200)}
+    energy = {(SIDES[0], "rise"): (20, 20), (SIDES[1], "rise"): (30, 30), (SIDES[2], "rise"): (10, 10),
+              (SIDES[3], "rise"): (10, 10)}
+    results = screened(arc, rise, energy=energy)
+    assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES) == [SIDES[0], SIDES[1]]
+    shared = {**EQUAL_SHARES, SIDES[1]: 2}
+    assert characterise.choose(arc, "rise", results, LOADS, shared) == [SIDES[0]]
+
+
+@pytest.mark.parametrize("slower, chosen", [(100.9, [SIDES[1], SIDES[0]]), (101.1, [SIDES[1]])])
+def test_choose_drops_a_state_just_past_the_share(slower, chosen):
+    # equal slews would keep both states, so the slower one has the larger slew too
+    arc = Arc("A", "SUM", "positive_unate", (SIDES[0], SIDES[1]))
+    rise = {SIDES[0]: (100, 400), SIDES[1]: (slower, 500)}
+    energy = {(SIDES[0], "rise"): (10, 10), (SIDES[1], "rise"): (20, 20)}
+    results = screened(arc, rise, energy=energy)
+    assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES, near=0.01) == chosen
+
+
+def test_choose_of_none_fills_every_state():
+    arc = Arc("A", "SUM", "positive_unate", tuple(SIDES))
+    rise = {SIDES[0]: (100, 500), SIDES[1]: (50, 200), SIDES[2]: (50, 200), SIDES[3]: (50, 200)}
+    assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES, near=None) == SIDES
+
+
+def test_fill_hold_comes_from_the_screen_of_its_state_and_edge():
     arc = Arc("A", "SUM", "positive_unate", (SIDES[0], SIDES[1]))
     rise = {SIDES[0]: (100, 400), SIDES[1]: (80, 500)}
     settle = {(SIDES[0], "rise"): (70, 900), (SIDES[1], "fall"): (90, 600)}
     results = screened(arc, rise, settle=settle)
     (_, small_load), (_, large_load) = characterise.screen_points(LOADS)
 
-    # check the largest settling time, doubled and scaled by the load
-    assert characterise.settling(arc, results, LOADS, large_load) == pytest.approx(
+    # check the state's own settling time, doubled and scaled by the load
+    assert characterise.hold(arc, "rise", SIDES[0], results, LOADS, large_load) == pytest.approx(
         characterise.SETTLE_MARGIN + 2 * 900 * PS, rel=1e-9)
-    assert characterise.settling(arc, results, LOADS, large_load / 2) == pytest.approx(
+    assert characterise.hold(arc, "rise", SIDES[0], results, LOADS, large_load / 2) == pytest.approx(
         characterise.SETTLE_MARGIN + 2 * 450 * PS, rel=1e-9)
+    assert characterise.hold(arc, "fall", SIDES[1], results, LOADS, large_load) == pytest.approx(
+        characterise.SETTLE_MARGIN + 2 * 600 * PS, rel=1e-9)
+    assert characterise.hold(arc, "rise", SIDES[1], results, LOADS, large_load) == pytest.approx(
+        characterise.SETTLE_MARGIN + 2 * 400 * PS, rel=1e-9)
 
     # check the small screen point bounds it at small loads
-    assert characterise.settling(arc, results, LOADS, small_load) == pytest.approx(
+    assert characterise.hold(arc, "fall", SIDES[1], results, LOADS, small_load) == pytest.approx(
         characterise.SETTLE_MARGIN + 2 * 90 * PS, rel=1e-9)
+
+
+def test_step_direction_comes_from_the_screen():
+    arc = Arc("A", "SUM", "positive_unate", (SIDES[0],))
+    results = screened(arc, {SIDES[0]: (100, 400)})
+    assert characterise.direction(arc, "rise", SIDES[0], results, LOADS) is True
+    assert characterise.direction(arc, "fall", SIDES[0], results, LOADS) is False
+    small, _ = characterise.screen_points(LOADS)
+    results[(arc.pin, arc.output, SIDES[0]) + small].inputs["rise"] = False
+    with pytest.raises(MeasurementError, match="rises at one screen point and falls at the other"):
+        characterise.direction(arc, "rise", SIDES[0], results, LOADS)
+
+
+def test_step_cost_is_the_mean_of_its_screen_windows():
+    arc = Arc("A", "SUM", "positive_unate", (SIDES[0], SIDES[1]))
+    steps = {SIDES[0]: ((100, 300), (50, 70)), SIDES[1]: ((10, 30), (5, 7))}
+    results = screened(arc, {SIDES[0]: (100, 400), SIDES[1]: (100, 400)}, steps=steps)
+    assert characterise.step_cost(arc, SIDES[0], True, results, LOADS) == 200
+    assert characterise.step_cost(arc, SIDES[0], False, results, LOADS) == 60
+    assert characterise.step_cost(arc, SIDES[1], True, results, LOADS) == 20
+
+
+def test_merge_joins_the_two_edges_of_a_point():
+    rise = PulseResult({"rise": "r"}, {"rise": 1.0}, {"rise": 2.0}, {"rise": True}, {True: 5})
+    fall = PulseResult({"fall": "f"}, {"fall": 3.0}, {"fall": 4.0}, {"fall": False}, {False: 6})
+    point = ("A", "Y", (), 1e-11, 1e-15)
+    data = characterise.merge({}, {point + (True,): rise, point + (False,): fall})
+    assert data[point].edges == {"rise": "r", "fall": "f"}
+    assert data[point].energy == {"rise": 1.0, "fall": 3.0}
+    assert data[point].steps == {True: 5, False: 6}
+    with pytest.raises(MeasurementError, match="measured twice"):
+        characterise.merge(data, {point + (True,): rise})
 
 
 # one measured pulse
@@ -628,7 +718,7 @@ def altered_loads(point):
 def test_deck_places_the_cell_and_its_supplies(tmp_path):
     lines, points, tail = deck_points(tmp_path)
     assert lines[0] == "* HA_T at tt, 3 points"
-    assert ".lib /kit/sky130.lib.spice tt" in lines
+    assert ".include /kit/sky130.lib.spice" in lines
     assert "xdut a b c s vgnd vnb vpb vpwr HA_T" in lines
     for supply in ("vvgnd vgnd 0 0", "vvnb vnb 0 0", "vvpb vpb 0 1.8", "vvpwr vpwr 0 1.8", "cc c 0 1e-18",
                    "cs s 0 1e-18"):
@@ -1026,9 +1116,12 @@ def pair(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{programs}{os.pathsep}{os.environ.get('PATH', '')}")
     extracted = tmp_path / "extracted"
     extracted.mkdir()
-    (extracted / "PAIR.spice").write_text(".subckt PAIR A Y YN VGND VNB VPB VPWR\n.ends\n")
+    (extracted / "PAIR.spice").write_text(
+        ".subckt PAIR A Y YN VGND VNB VPB VPWR\n"
+        "X0 YN A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
+        "X1 YN A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n.ends\n")
     module = SimpleNamespace(NAME="PAIR", PORTS=PAIR_PORTS, FUNCTIONS={"Y": "A", "YN": "!A"}, LOADS=LOADS)
-    results = characterise.characterise([module], [TT], str(extracted), str(tmp_path / "work"), 2, "models.lib")
+    results = characterise.characterise([module], [TT], str(extracted), str(tmp_path / "work"), 2)
     path = tmp_path / "pair.lib"
     liberty.write(path, TT, {"PAIR": results[("PAIR", "tt")]}, {"PAIR": 5.0}, characterise.SLEWS, "tests")
     return liberty.read(path).one("cell", "PAIR")
@@ -1093,11 +1186,11 @@ def filled(figures):
 
 
 @pytest.mark.parametrize("states", [(SLOW, FAST), (FAST, SLOW)])
-def test_assembly_takes_delay_and_slew_from_the_slowest_state(states):
+def test_assembly_takes_the_largest_delay_and_slew_of_their_own(states):
     data = filled({SLOW: (120, 30, 40), FAST: (100, 50, 60)})
     tables = characterise.assemble(ASSEMBLY_ARC, "rise", states, data, LOADS, {SLOW: 1, FAST: 1})
     assert tables["delay"][2][3] == pytest.approx((120 + 32) * 1e-3)
-    assert tables["slew"][2][3] == pytest.approx((30 + 32) * 1e-3)
+    assert tables["slew"][2][3] == pytest.approx((50 + 32) * 1e-3)
     assert tables["energy"][2][3] == pytest.approx((60 + 32) * 1e-3)
 
 
@@ -1106,7 +1199,7 @@ def test_assembly_with_the_figures_swapped(states):
     data = filled({SLOW: (100, 50, 60), FAST: (120, 30, 40)})
     tables = characterise.assemble(ASSEMBLY_ARC, "fall", states, data, LOADS, {SLOW: 1, FAST: 1})
     assert tables["delay"][0][0] == pytest.approx(0.120)
-    assert tables["slew"][0][0] == pytest.approx(0.030)
+    assert tables["slew"][0][0] == pytest.approx(0.050)
     assert tables["energy"][6][6] == pytest.approx((60 + 66) * 1e-3)
 
 

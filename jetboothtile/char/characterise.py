@@ -8,18 +8,21 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from . import measure, spice
+from . import measure, spice, subset
 from .logic import CellLogic, LogicError
 from .measure import MeasurementError
 
 # the kit's input slew index in ns, its 20% to 80% time
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 
-# share of the slowest delay within which a side state is filled too
+# share of the slowest delay, or of the largest energy, within which a side state is filled too
 NEAR_SLOWEST = 0.05
 
-SESSION_LEAST = 100
-SESSION_MOST = 300
+# sessions of each phase, for any number of workers
+SESSIONS = 32
+
+# cost of a leakage operating point against one transient time step
+LEAKAGE_COST = 5
 
 # least settling time after a fill point's ramp
 SETTLE_MARGIN = 0.2e-9
@@ -30,11 +33,17 @@ PF = 1e-12
 
 @dataclass
 class PulseResult:
-    """Both edges of one pulse, its two energies and the pin's two charges."""
+    """Output edges of one pulse or step, their energies, the pin's charges and the simulator's effort.
+
+    inputs maps each output edge to whether the input rose for it, and steps each input direction
+    to the time points that its window took.
+    """
 
     edges: dict
     energy: dict
     charge: dict
+    inputs: dict = field(default_factory=dict)
+    steps: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -52,6 +61,7 @@ class CellResult:
     leakage: dict = field(default_factory=dict)
     chosen: dict = field(default_factory=dict)
     shares: dict = field(default_factory=dict)
+    data: dict = field(default_factory=dict)
 
 
 def measure_pulse(path, job, vdd):
@@ -73,7 +83,7 @@ def measure_pulse(path, job, vdd):
     start_level = measure.value_at(time_points, output_values, 0.0)
     output_first_rising = start_level < 0.5 * vdd
 
-    edges, energy, charge = {}, {}, {}
+    edges, energy, charge, inputs, steps = {}, {}, {}, {}, {}
     # wrdata rounds the last time point, so the run's own end closes the second window
     windows = ((True, spice.START, job.second, leak_low, leak_high),
                (False, job.second, time_points[-1], leak_high, leak_low))
@@ -82,6 +92,8 @@ def measure_pulse(path, job, vdd):
         result = measure.edge(time_points, pin_values, output_values, vdd, input_rising, output_rising, start, stop)
         name = "rise" if output_rising else "fall"
         edges[name] = result
+        inputs[name] = input_rising
+        steps[input_rising] = sum(1 for moment in time_points if start <= moment <= stop)
         switch = start + job.ramp / 2
         load_energy = job.load * vdd * vdd if output_rising else 0.0
         energy[name] = measure.internal_energy(time_points, current, vdd, start, stop, before, after, switch,
@@ -95,7 +107,59 @@ def measure_pulse(path, job, vdd):
             raise MeasurementError(f"{path}: the {ramp} ramp of {job.pin} draws {drawn:.4g} C, where a pin must "
                                    "draw a positive charge")
         charge[ramp] = drawn
-    return PulseResult(edges, energy, charge)
+    return PulseResult(edges, energy, charge, inputs, steps)
+
+
+def measure_step(path, job, vdd):
+    """Delay, slew, internal energy and pin charge of one ramp."""
+    pin, output = f"v({job.pin.lower()})", f"v({job.output.lower()})"
+    source = f"i(v{job.pin.lower()})"
+    currents = [f"i(v{port.lower()})" for port in spice.POWERED]
+    waveform = measure.read_wrdata(path, [pin, output, source] + currents)
+    time_points = waveform.time
+    if time_points[-1] < job.stop * (1 - 1e-6):
+        raise MeasurementError(f"{path}: ends at {time_points[-1]:.4g} s, before {job.stop:.4g} s")
+    output_values = waveform.column(output)
+    current = measure.supply_current(waveform, [f"v{port.lower()}" for port in spice.POWERED])
+    end = time_points[-1]
+
+    # leakage before the ramp and after the output settles
+    before, after = current[0], current[-1]
+    output_rising = measure.value_at(time_points, output_values, 0.0) < 0.5 * vdd
+    result = measure.edge(time_points, waveform.column(pin), output_values, vdd, job.rising, output_rising,
+                          spice.START, end)
+    name = "rise" if output_rising else "fall"
+    load_energy = job.load * vdd * vdd if output_rising else 0.0
+    energy = measure.internal_energy(time_points, current, vdd, spice.START, end, before, after,
+                                     spice.START + job.ramp / 2, load_energy)
+
+    # a rising ramp charges the pin and a falling one discharges it
+    delivered = measure.pin_charge(time_points, waveform.column(source), 0.0 if job.rising else spice.START, end)
+    drawn = delivered if job.rising else -delivered
+    ramp = "rise" if job.rising else "fall"
+    if not drawn > 0:
+        raise MeasurementError(f"{path}: the {ramp} ramp of {job.pin} draws {drawn:.4g} C, where a pin must "
+                               "draw a positive charge")
+    return PulseResult({name: result}, {name: energy}, {ramp: drawn}, {name: job.rising},
+                       {job.rising: len(time_points)})
+
+
+def merge(data, found):
+    """Add step results to pulse results by table point, refusing an edge measured twice."""
+    for key, result in found.items():
+        point = key[:5]
+        if point not in data:
+            data[point] = PulseResult({}, {}, {}, {}, {})
+        held = data[point]
+        for edge in result.edges:
+            if edge in held.edges:
+                raise MeasurementError(f"{point}: the {edge} edge is measured twice")
+        held.edges.update(result.edges)
+        held.energy.update(result.energy)
+        held.charge.update(result.charge)
+        held.inputs.update(result.inputs)
+        held.steps.update(result.steps)
+    return data
 
 
 class Progress:
@@ -116,23 +180,22 @@ class Progress:
                   flush=True)
 
 
-def split(jobs, share):
-    """Sessions of SESSION_LEAST to SESSION_MOST points, at least share of them where sizes allow.
-
-    A group of fewer than SESSION_LEAST points is one session.
-    """
-    if not jobs:
-        return []
-    count = max(1, math.ceil(len(jobs) / SESSION_MOST))
-    while count < share and len(jobs) // (count + 1) >= SESSION_LEAST:
-        count += 1
-    size, extra = divmod(len(jobs), count)
-    sessions, start = [], 0
-    for number in range(count):
-        end = start + size + (1 if number < extra else 0)
-        sessions.append(jobs[start:end])
-        start = end
-    return sessions
+def sessions(costs, target):
+    """Cut a list of job costs into runs of consecutive jobs, each of at most target cost or one job."""
+    if target <= 0:
+        raise ValueError(f"session cost {target} is not positive")
+    runs, current, total = [], [], 0.0
+    for index, cost in enumerate(costs):
+        if cost < 0:
+            raise ValueError(f"job {index} has a negative cost {cost}")
+        if current and total + cost > target:
+            runs.append(current)
+            current, total = [], 0.0
+        current.append(index)
+        total += cost
+    if current:
+        runs.append(current)
+    return runs
 
 
 def run_phase(label, groups, work, workers):
@@ -143,30 +206,38 @@ def run_phase(label, groups, work, workers):
     """
     total = sum(len(group["jobs"]) for group in groups.values())
     progress = Progress(label, total)
-    sessions = []
-    # two sessions a worker where sizes allow, so the last ones to finish are short
-    for key, group in groups.items():
-        share = max(1, round(2 * workers * len(group["jobs"]) / max(total, 1)))
-        for number, chunk in enumerate(split(group["jobs"], share), 1):
-            folder = os.path.join(work, group["corner"].name, key[0], f"{label}{number}")
-            sessions.append((key, group, chunk, folder))
 
-    # start the largest cells first
-    sessions.sort(key=lambda session: -len(session[1]["ports"]) * len(session[2]))
+    # sessions of about equal estimated cost, the same for any number of workers
+    costs = {key: group.get("costs") or [1.0] * len(group["jobs"]) for key, group in groups.items()}
+    for key, group in groups.items():
+        if len(costs[key]) != len(group["jobs"]):
+            raise ValueError(f"{key[0]} at {key[1]}: {len(costs[key])} costs for {len(group['jobs'])} jobs")
+    target = sum(sum(values) for values in costs.values()) / SESSIONS
+    planned = []
+    for key, group in groups.items():
+        for number, run in enumerate(sessions(costs[key], target) if group["jobs"] else [], 1):
+            folder = os.path.join(work, group["corner"].name, key[0], f"{label}{number}")
+            chunk = [group["jobs"][index] for index in run]
+            planned.append((sum(costs[key][index] for index in run), len(planned), key, group, chunk, folder))
+
+    # start the costliest sessions first, so that the last ones to finish are short
+    planned.sort(key=lambda session: (-session[0], session[1]))
+    sessions_planned = [session[2:] for session in planned]
 
     def run(session):
         key, group, chunk, folder = session
         os.makedirs(folder, exist_ok=True)
         deck = os.path.join(folder, "session.sp")
         spice.write_deck(deck, key[0], group["corner"], group["models"], group["netlist"], group["ports"],
-                         group["inputs"], group["outputs"], chunk)
+                         group["inputs"], group["outputs"], chunk, group.get("settings", spice.OPTIONS))
         leakage = spice.run_session(folder, deck, len(chunk))
         results = {}
         for index, job in enumerate(chunk):
-            if isinstance(job, spice.Pulse):
+            if isinstance(job, (spice.Pulse, spice.Step)):
                 path = spice.data_path(folder, index)
+                measured = measure_pulse if isinstance(job, spice.Pulse) else measure_step
                 try:
-                    results[job.key] = measure_pulse(path, job, group["corner"].vdd)
+                    results[job.key] = measured(path, job, group["corner"].vdd)
                 except MeasurementError as error:
                     raise MeasurementError(f"{key[0]} at {key[1]}, {job.pin} to {job.output}: {error}")
             else:
@@ -178,7 +249,7 @@ def run_phase(label, groups, work, workers):
 
     found = {key: {} for key in groups}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for key, results in pool.map(run, sessions):
+        for key, results in pool.map(run, sessions_planned):
             found[key].update(results)
     return found
 
@@ -187,26 +258,73 @@ def screen_points(loads):
     return ((SLEWS[0] * NS, loads[0] * PF), (SLEWS[-1] * NS, loads[-1] * PF))
 
 
-def choose(arc, edge, screened, loads):
-    """Side states whose delay for one output edge lies within NEAR_SLOWEST of the slowest at either screen point."""
+def choose(arc, edge, screened, loads, shares, near=NEAR_SLOWEST):
+    """Side states to fill for one arc and output edge.
+
+    At either screen point, a state is filled when its delay, its slew or its energy share lies within
+    near of the largest. A state that the screen shows apart on all three at both points is dropped.
+    near of None fills every state.
+    """
+    if near is None:
+        return list(arc.states)
     chosen = []
     for slew, load in screen_points(loads):
-        delays = [screened[(arc.pin, arc.output, state, slew, load)].edges[edge].delay for state in arc.states]
-        for index in measure.slowest(delays, NEAR_SLOWEST):
+        pulses = [screened[(arc.pin, arc.output, state, slew, load)] for state in arc.states]
+        delays = [pulse.edges[edge].delay for pulse in pulses]
+        slews = [pulse.edges[edge].slew for pulse in pulses]
+        energies = [pulse.energy[edge] / shares[state] for pulse, state in zip(pulses, arc.states)]
+        for index in measure.slowest(delays, near) + measure.slowest(slews, near) + measure.slowest(energies, near):
             if arc.states[index] not in chosen:
                 chosen.append(arc.states[index])
     return chosen
 
 
-def settling(arc, screened, loads, load):
-    """Settling time after the ramp of a fill point, twice the screen's, scaled by the load."""
+def direction(arc, edge, state, screened, loads):
+    """Whether the input rises for this output edge, as both screen pulses of the state show."""
+    found = {screened[(arc.pin, arc.output, state, slew, load)].inputs[edge] for slew, load in screen_points(loads)}
+    if len(found) != 1:
+        raise MeasurementError(f"{arc.key} {edge} from {dict(state)}: the input rises at one screen point and "
+                               "falls at the other")
+    return found.pop()
+
+
+def hold(arc, edge, state, screened, loads, load):
+    """Time after a fill step's ramp for the output to settle: twice the screen's, scaled by the load."""
     (small_slew, small_load), (large_slew, large_load) = screen_points(loads)
-    small = [screened[(arc.pin, arc.output, state, small_slew, small_load)].edges[edge]
-             for state in arc.states for edge in ("rise", "fall")]
-    large = [screened[(arc.pin, arc.output, state, large_slew, large_load)].edges[edge]
-             for state in arc.states for edge in ("rise", "fall")]
-    return SETTLE_MARGIN + 2 * max(max(edge.settle for edge in small),
-                                   max(edge.settle for edge in large) * load / large_load)
+    small = screened[(arc.pin, arc.output, state, small_slew, small_load)].edges[edge].settle
+    large = screened[(arc.pin, arc.output, state, large_slew, large_load)].edges[edge].settle
+    return SETTLE_MARGIN + 2 * max(small, large * load / large_load)
+
+
+def step_cost(arc, state, rising, screened, loads):
+    """Time steps that a fill step is expected to take: the mean of its screen windows."""
+    counts = [screened[(arc.pin, arc.output, state, slew, load)].steps[rising] for slew, load in screen_points(loads)]
+    return sum(counts) / len(counts)
+
+
+def elements(netlist):
+    """Devices and parasitic elements of a netlist, a measure of the cost of one time step."""
+    try:
+        with open(netlist) as handle:
+            count = sum(1 for line in handle if line[:1].lower() in ("x", "r", "c", "m"))
+    except OSError as error:
+        raise spice.SimulationError(f"cannot read {netlist}: {error.strerror}")
+    if count == 0:
+        raise spice.SimulationError(f"{netlist} holds no element")
+    return count
+
+
+def model_files(corners, netlists, folder):
+    """A model subset for each corner's process, holding the devices of the netlists; paths by corner name."""
+    used = subset.devices(netlists)
+    os.makedirs(folder, exist_ok=True)
+    written, found = {}, {}
+    for corner in corners:
+        if corner.process not in written:
+            path = os.path.abspath(os.path.join(folder, f"models_{corner.process}.spice"))
+            written[corner.process] = subset.write(corner.process, used, path)
+        found[corner.name] = written[corner.process]
+    return found
 
 
 def moved(logic, pin, state):
@@ -221,9 +339,10 @@ def moved(logic, pin, state):
 def assemble(arc, edge, states, data, loads, shares):
     """Delay, slew and energy tables of one arc and output edge, in ns and pJ, from its filled states.
 
-    At every point the delay and slew come from the slowest state, and the energy is the largest
-    share over the states: each state's internal energy divided by the number of outputs that its
-    step moves (shares), so that a step is booked once over the outputs.
+    At every point the delay is the slowest state's, the slew the largest over the states, and the
+    energy the largest share over the states: each state's internal energy divided by the number of
+    outputs that its step moves (shares), so that a step is booked once over the outputs. Each is a
+    largest of its own, so that a near tie between two states cannot make a table jump.
     """
     if not states:
         raise MeasurementError(f"{arc.key} {edge}: no side state to fill the table from")
@@ -238,9 +357,8 @@ def assemble(arc, edge, states, data, loads, shares):
                     raise MeasurementError(f"{arc.key} {edge}: no pulse at {input_slew:g} ns and "
                                            f"{load * 1000:g} fF for {dict(state)}")
                 candidates.append((data[point], shares[state]))
-            slowest = max(candidates, key=lambda candidate: candidate[0].edges[edge].delay)[0]
-            rows["delay"].append(slowest.edges[edge].delay / NS)
-            rows["slew"].append(slowest.edges[edge].slew / NS)
+            rows["delay"].append(max(pulse.edges[edge].delay for pulse, _ in candidates) / NS)
+            rows["slew"].append(max(pulse.edges[edge].slew for pulse, _ in candidates) / NS)
             rows["energy"].append(max(pulse.energy[edge] / share for pulse, share in candidates) / PF)
         for name in tables:
             tables[name].append(rows[name])
@@ -259,13 +377,16 @@ def pin_capacitance(screened, pin, point, vdd):
     return {ramp: max(values) / vdd / PF for ramp, values in charges.items()}
 
 
-def characterise(modules, corners, extracted, work, workers, models, only=None):
+def characterise(modules, corners, extracted, work, workers, only=None, settings=spice.OPTIONS, near=NEAR_SLOWEST):
     """Characterise each cell module at each corner; return CellResults by (cell, corner name).
 
-    only, a set of (pin, output) pairs, limits the work to those arcs.
+    only, a set of (pin, output) pairs, limits the work to those arcs. settings are the simulator's
+    options, and near the share within which side states are filled (None for every state).
     """
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
+    netlists = {module.NAME: os.path.abspath(os.path.join(extracted, f"{module.NAME}.spice")) for module in modules}
+    models = model_files(corners, sorted(set(netlists.values())), os.path.join(work, "models"))
 
     # plan the screen: every side state at two table points, and every legal state's leakage
     groups, results = {}, {}
@@ -279,8 +400,9 @@ def characterise(modules, corners, extracted, work, workers, models, only=None):
                 arcs = [arc for arc in arcs if (arc.pin, arc.output) in only]
                 if not arcs:
                     raise LogicError(f"{module.NAME} has no arc {', '.join(sorted(' to '.join(pair) for pair in only))}")
-            netlist = os.path.abspath(os.path.join(extracted, f"{module.NAME}.spice"))
+            netlist = netlists[module.NAME]
             ports = spice.subckt_ports(netlist, module.NAME)
+            size = elements(netlist)
             jobs = []
             for arc in arcs:
                 for state in arc.states:
@@ -288,10 +410,12 @@ def characterise(modules, corners, extracted, work, workers, models, only=None):
                         job = spice.Pulse(arc.pin, arc.output, state, slew, load)
                         if job not in jobs:
                             jobs.append(job)
+            costs = [2.0 * size] * len(jobs)
             jobs += [spice.Leakage(tuple(sorted(state.items()))) for state in logic.states()]
+            costs += [LEAKAGE_COST * size] * (len(jobs) - len(costs))
             key = (module.NAME, corner.name)
-            groups[key] = dict(corner=corner, models=models, netlist=netlist, ports=ports, inputs=inputs,
-                               outputs=outputs, jobs=jobs)
+            groups[key] = dict(corner=corner, models=models[corner.name], netlist=netlist, ports=ports,
+                               inputs=inputs, outputs=outputs, jobs=jobs, costs=costs, settings=settings, size=size)
             results[key] = CellResult(module.NAME, corner, inputs, outputs, dict(module.FUNCTIONS), module.LOADS, arcs)
 
             # outputs that share each step's energy, known before anything runs
@@ -300,31 +424,32 @@ def characterise(modules, corners, extracted, work, workers, models, only=None):
                     results[key].shares[(arc.pin, state)] = moved(logic, arc.pin, state)
     screened = run_phase("screen", groups, work, workers)
 
-    # plan the fill: the whole table for the slowest side states of each arc and edge
+    # plan the fill: one ramp a table point for the states that each arc and edge needs
     fill = {}
     for key, result in results.items():
         data = screened[key]
-        jobs, planned = [], set()
+        jobs, costs = [], []
         for arc in result.arcs:
-            states = []
+            shares = {state: result.shares[(arc.pin, state)] for state in arc.states}
             for edge in ("rise", "fall"):
-                result.chosen[(arc.key, edge)] = choose(arc, edge, data, result.loads)
-                states += [state for state in result.chosen[(arc.key, edge)] if state not in states]
-            for state in states:
-                for slew in SLEWS:
-                    for load in result.loads:
-                        job = spice.Pulse(arc.pin, arc.output, state, slew * NS, load * PF,
-                                          settling(arc, data, result.loads, load * PF))
-                        if job.key not in data and job.key not in planned:
-                            planned.add(job.key)
-                            jobs.append(job)
-        fill[key] = dict(groups[key], jobs=jobs)
+                chosen = choose(arc, edge, data, result.loads, shares, near)
+                result.chosen[(arc.key, edge)] = chosen
+                for state in chosen:
+                    rising = direction(arc, edge, state, data, result.loads)
+                    cost = step_cost(arc, state, rising, data, result.loads) * groups[key]["size"]
+                    for slew in SLEWS:
+                        for load in result.loads:
+                            if (arc.pin, arc.output, state, slew * NS, load * PF) in data:
+                                continue
+                            jobs.append(spice.Step(arc.pin, arc.output, state, slew * NS, load * PF, rising,
+                                                   hold(arc, edge, state, data, result.loads, load * PF)))
+                            costs.append(cost)
+        fill[key] = dict(groups[key], jobs=jobs, costs=costs)
     filled = run_phase("fill", fill, work, workers)
 
     # tables from the chosen states at every point
     for key, result in results.items():
-        data = dict(screened[key])
-        data.update(filled[key])
+        data = merge(dict(screened[key]), filled[key])
         for arc in result.arcs:
             shares = {state: result.shares[(arc.pin, state)] for state in arc.states}
             for edge in ("rise", "fall"):
@@ -341,4 +466,5 @@ def characterise(modules, corners, extracted, work, workers, models, only=None):
         for point, value in screened[key].items():
             if point[0] == "leakage":
                 result.leakage[point[1]] = value
+        result.data = data
     return results

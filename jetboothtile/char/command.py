@@ -11,6 +11,7 @@ from .logic import LogicError
 from .liberty import LibertyError
 from .measure import MeasurementError
 from .spice import SimulationError
+from .subset import SubsetError
 
 GENERATOR = "jetboothtile char"
 
@@ -37,7 +38,6 @@ def run(args, cells):
     """Characterise the cells at the corners and write one library for each corner."""
     try:
         selected = corners.select(args.corners)
-        models = corners.models()
     except CornerError as error:
         raise SystemExit(f"jetboothtile char: {error}")
     names = args.cell or list(cells)
@@ -59,7 +59,7 @@ def run(args, cells):
         logic = [cells[name] for name in names if getattr(cells[name], "FUNCTIONS", None)]
         print(f"characterising {', '.join(module.NAME for module in logic)} at {', '.join(c.name for c in selected)} "
               f"on {args.extracted} with {jobs} ngspice runs at a time", flush=True)
-        results = characterise.characterise(logic, selected, args.extracted, args.work, jobs, models)
+        results = characterise.characterise(logic, selected, args.extracted, args.work, jobs)
 
         # write one library a corner
         os.makedirs(args.out, exist_ok=True)
@@ -93,7 +93,7 @@ def run(args, cells):
                     with open(path, "w") as handle:
                         handle.write(text)
                     print(f"wrote {path}", flush=True)
-    except (CornerError, LogicError, LibertyError, MeasurementError, SimulationError, OSError) as error:
+    except (CornerError, LogicError, LibertyError, MeasurementError, SimulationError, SubsetError, OSError) as error:
         raise SystemExit(f"jetboothtile char: {error}")
     print(f"characterised {len(logic)} cells at {len(selected)} corners in {time.monotonic() - start:.0f} s")
     return 0

@@ -20,8 +20,27 @@ SECONDS_PER_POINT = 60
 
 # A tight truncation tolerance, not a short largest step, resolves a fast output edge: with it a
 # 200 ps largest step measured delays and slews within 1.5% of a 1 ps fixed step.
-OPTIONS = "method=gear reltol=1e-4 trtol=0.1 klu"
+RELTOL = 1e-4
+TRTOL = 0.1
 LONGEST_STEP = 200e-12
+
+# share of the hold that a step's largest internal time step may take
+STEP_SHARE = 0.1
+
+
+def options(reltol=RELTOL, trtol=TRTOL):
+    """Simulator options of every session at the given tolerances."""
+    for name, value in (("reltol", reltol), ("trtol", trtol)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10:
+            raise ValueError(f"{name} {value!r} is not a tolerance between 0 and 10")
+    return f"method=gear reltol={value_text(reltol)} trtol={value_text(trtol)} klu"
+
+
+def value_text(value):
+    return f"{value:g}"
+
+
+OPTIONS = options()
 
 
 class SimulationError(RuntimeError):
@@ -65,6 +84,39 @@ class Pulse:
 
 
 @dataclass(frozen=True)
+class Step:
+    """One ramp of the pin from its side state, with the output loaded, held until the output settles.
+
+    rising names the input's direction. hold comes from the screen's settling time for this state and
+    edge, and the largest internal time step is a share of it.
+    """
+
+    pin: str
+    output: str
+    state: tuple
+    slew: float
+    load: float
+    rising: bool
+    hold: float
+
+    @property
+    def key(self):
+        return (self.pin, self.output, self.state, self.slew, self.load, self.rising)
+
+    @property
+    def ramp(self):
+        return self.slew / 0.6
+
+    @property
+    def stop(self):
+        return START + self.ramp + self.hold
+
+    @property
+    def longest(self):
+        return STEP_SHARE * self.hold
+
+
+@dataclass(frozen=True)
 class Leakage:
     """One operating point of the whole cell at one input state."""
 
@@ -94,7 +146,7 @@ def pwl(points):
     return "[ " + " ".join(f"{number(time)} {number(level)}" for time, level in points) + " ]"
 
 
-def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs):
+def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs, settings=OPTIONS):
     vdd = corner.vdd
     stray = [port for port in ports if port not in SUPPLIES and port not in POWERED
              and port not in inputs and port not in outputs]
@@ -102,7 +154,7 @@ def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs
         raise SimulationError(f"{cell}: netlist port {', '.join(stray)} is no supply, input or output")
     lines = [
         f"* {cell} at {corner.name}, {len(jobs)} points",
-        f".lib {models} {corner.process}",
+        f".include {models}",
         ".option seed=1",
         f".temp {number(corner.temperature)}",
         f".include {netlist}",
@@ -117,7 +169,7 @@ def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
     for output in outputs:
         lines.append(f"c{output.lower()} {output.lower()} 0 1e-18")
-    lines.append(f".option {OPTIONS}")
+    lines.append(f".option {settings}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     saved = [f"v({pin.lower()})" for pin in inputs] + [f"v({output.lower()})" for output in outputs]
     saved += [f"i(v{pin.lower()})" for pin in inputs] + [f"i(v{port.lower()})" for port in POWERED]
@@ -139,6 +191,22 @@ def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs
                 load = job.load if output == job.output else 1e-18
                 lines.append(f"alter c{output.lower()} = {number(load)}")
             lines.append(f"tran {number(LONGEST_STEP)} {number(job.stop)}")
+            columns = [f"v({job.pin.lower()})", f"v({job.output.lower()})", f"i(v{job.pin.lower()})"]
+            columns += [f"i(v{port.lower()})" for port in POWERED]
+            lines.append(f"wrdata point{index:04d}.txt " + " ".join(columns))
+        elif isinstance(job, Step):
+            low, high = (0.0, vdd) if job.rising else (vdd, 0.0)
+            for pin in inputs:
+                if pin == job.pin:
+                    points = [(0, low), (START, low), (START + job.ramp, high), (job.stop, high)]
+                else:
+                    level = vdd * state[pin]
+                    points = [(0, level), (job.stop, level)]
+                lines.append(f"alter @v{pin.lower()}[pwl] = {pwl(points)}")
+            for output in outputs:
+                load = job.load if output == job.output else 1e-18
+                lines.append(f"alter c{output.lower()} = {number(load)}")
+            lines.append(f"tran {number(job.longest)} {number(job.stop)} 0 {number(job.longest)}")
             columns = [f"v({job.pin.lower()})", f"v({job.output.lower()})", f"i(v{job.pin.lower()})"]
             columns += [f"i(v{port.lower()})" for port in POWERED]
             lines.append(f"wrdata point{index:04d}.txt " + " ".join(columns))

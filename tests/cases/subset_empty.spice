@@ -1,0 +1,1 @@
+* Extraction that wrote nothing but its title
