@@ -386,6 +386,7 @@ def characterise(modules, corners, extracted, work, workers, only=None, settings
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
     netlists = {module.NAME: os.path.abspath(os.path.join(extracted, f"{module.NAME}.spice")) for module in modules}
+    ports = {name: spice.subckt_ports(netlist, name) for name, netlist in netlists.items()}
     models = model_files(corners, sorted(set(netlists.values())), os.path.join(work, "models"))
 
     # plan the screen: every side state at two table points, and every legal state's leakage
@@ -401,7 +402,6 @@ def characterise(modules, corners, extracted, work, workers, only=None, settings
                 if not arcs:
                     raise LogicError(f"{module.NAME} has no arc {', '.join(sorted(' to '.join(pair) for pair in only))}")
             netlist = netlists[module.NAME]
-            ports = spice.subckt_ports(netlist, module.NAME)
             size = elements(netlist)
             jobs = []
             for arc in arcs:
@@ -414,7 +414,7 @@ def characterise(modules, corners, extracted, work, workers, only=None, settings
             jobs += [spice.Leakage(tuple(sorted(state.items()))) for state in logic.states()]
             costs += [LEAKAGE_COST * size] * (len(jobs) - len(costs))
             key = (module.NAME, corner.name)
-            groups[key] = dict(corner=corner, models=models[corner.name], netlist=netlist, ports=ports,
+            groups[key] = dict(corner=corner, models=models[corner.name], netlist=netlist, ports=ports[module.NAME],
                                inputs=inputs, outputs=outputs, jobs=jobs, costs=costs, settings=settings, size=size)
             results[key] = CellResult(module.NAME, corner, inputs, outputs, dict(module.FUNCTIONS), module.LOADS, arcs)
 
