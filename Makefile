@@ -7,6 +7,8 @@ ENVIRONMENT := $(VENV)/installed
 CELLS_OUT := build/cells
 LEF_OUT := build/lef/jetboothtile.lef
 LIB_OUT := build/lib
+EXTRACTED := build/extracted
+EXTRACTED_C := build/extracted_c
 MODELS_OUT := build/verilog
 CORNERS ?= tt,ss
 
@@ -52,9 +54,13 @@ cells: $(ENVIRONMENT)
 lef: cells
 	cp $(LEF_OUT) lef/jetboothtile.lef
 
-# Extract every cell, and the kit's full adder for the comparison, as sign-off does
+# Extract the leaf cells with capacitance only for the kit comparison, then every cell and the
+# kit's nearest cells as sign-off does. signoff extract always writes build/extracted, so the
+# capacitance-only folder is moved aside before the RC extraction fills it again.
 extract: cells
-	@$(call timed,extract,signoff extract signoff/cells.toml && signoff extract signoff/cells.toml sky130_fd_sc_hd__fa_1)
+	@$(call timed,extract,rm -rf $(EXTRACTED) $(EXTRACTED_C) && signoff extract signoff/compare.toml \
+	    && mv $(EXTRACTED) $(EXTRACTED_C) && signoff extract signoff/cells.toml \
+	    && signoff extract signoff/cells.toml sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__xor2_1)
 
 # Characterise the extracted cells into Liberty and the models' specify blocks
 char: extract
@@ -65,9 +71,10 @@ lib: char
 	cp $(LIB_OUT)/*.lib lib/
 	cp $(MODELS_OUT)/*.v cells/
 
-# One arc of the kit's full adder beside the kit's own Liberty
+# The kit's nearest cells beside the leaf cells at the datasheets' table point
 kit-point: extract
-	@$(call timed,kit point,$(PYTHON) -m jetboothtile.cli kit-point)
+	@$(call timed,kit point,$(PYTHON) -m jetboothtile.cli kit-point \
+	    --extracted $(EXTRACTED) --extracted-c $(EXTRACTED_C))
 
 # Write the swing bench deck again after a schematic or a cell changes
 swing: $(ENVIRONMENT)

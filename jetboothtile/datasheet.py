@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from .cells import CELLS
-from .char import characterise, liberty
+from .char import characterise, kit, liberty
 from .char.corners import CORNERS
 from .char.kit import kit_library
 
@@ -19,10 +19,10 @@ COMMAND = "jetboothtile datasheets"
 SITE_WIDTH = 0.46
 
 # nearest kit cell of each logic cell
-KIT_CELLS = {"FA_X1": "sky130_fd_sc_hd__fa_1", "BENC": "sky130_fd_sc_hd__xor2_1"}
+KIT_CELLS = kit.PAIRS
 
 # table point of the quoted delays and energies: the third slew and the fourth load of the index
-POINT = (2, 3)
+POINT = kit.POINT
 
 SWING_LINE = re.compile(r"^swing: (\S+) (\S+) (.+), lowest high ([-0-9.]+) V, highest low ([-0-9.]+) V, "
                         r"swing ([-0-9.]+) % of VDD$")
@@ -37,16 +37,29 @@ def digest(path):
         return hashlib.sha256(handle.read()).hexdigest()[:12]
 
 
-def commit(folder):
-    """The commit of the checkout that holds folder, where a run wrote its report."""
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=folder, capture_output=True, text=True,
+def commit(path):
+    """The commit that a report was written on, read from the checkout that holds it.
+
+    A report newer than HEAD names HEAD. An older one names the last commit before it, because the
+    checkout has moved on since.
+    """
+    folder = Path(path).resolve().parent
+
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=folder, capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=folder, capture_output=True, text=True,
-                               check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise DatasheetError("cannot read the commit with git")
-    return head + (" with uncommitted changes" if dirty else "")
+
+    try:
+        written = os.path.getmtime(path)
+        if written >= int(git("log", "-1", "--format=%ct", "HEAD")):
+            dirty = git("status", "--porcelain")
+            return "on " + git("rev-parse", "--short", "HEAD") + (" with uncommitted changes" if dirty else "")
+        before = git("rev-list", "-1", "--abbrev-commit", f"--before={int(written)}", "HEAD")
+    except (OSError, ValueError, subprocess.CalledProcessError):
+        raise DatasheetError(f"cannot read the commit of {path} with git")
+    if not before:
+        raise DatasheetError(f"{path} is older than every commit")
+    return f"while {before} was the last commit"
 
 
 def shown(path):
@@ -75,6 +88,64 @@ def read_report(path):
         if key not in report:
             raise DatasheetError(f"{path} has no {key}")
     return report
+
+
+def read_kit_report(path):
+    """The report of `jetboothtile kit-point`, refused where a pair's netlists differ in style."""
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}; run `make kit-point`")
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not JSON: {error}")
+    try:
+        pairs, rows = report["pairs"], report["kit_point"]["rows"]
+        if not pairs or not rows:
+            raise DatasheetError(f"{path} holds no pair or no kit point")
+        for pair in pairs:
+            styles = {name: cell["style"] for name, cell in pair["cells"].items()}
+            if sorted(styles) != sorted((pair["leaf"], pair["kit"])):
+                raise DatasheetError(f"{path}: the {pair['leaf']} pair holds {', '.join(styles)}")
+            if set(styles.values()) != {pair["style"]} or pair["style"] not in kit.STYLES:
+                found = ", ".join(f"{name} {style}" for name, style in styles.items())
+                raise DatasheetError(f"{path}: the netlists of the {pair['leaf']} pair differ in extraction style "
+                                     f"({found}, pair {pair['style']})")
+            for name, figures in list(pair["cells"].items()) + [(f"{pair['kit']} Liberty", pair["liberty"])]:
+                held = figures.get("corners", figures)
+                missing = [corner for corner in ("tt", "ss") if corner not in held]
+                if missing:
+                    raise DatasheetError(f"{path}: {name} has no figures at {', '.join(missing)}")
+    except (KeyError, TypeError, AttributeError) as error:
+        raise DatasheetError(f"{path} is not a kit report: no {error}")
+    return report
+
+
+def kit_pair(report, name):
+    """The pair of a leaf cell in the kit report."""
+    found = [pair for pair in report["pairs"] if pair["leaf"] == name]
+    if len(found) != 1:
+        raise DatasheetError(f"the kit report holds {len(found)} pairs of {name}, expected one")
+    return found[0]
+
+
+def largest_pin(capacitance):
+    """The input pin of the largest capacitance, with its value; the first of equal ones."""
+    if not capacitance:
+        raise DatasheetError("no input capacitance")
+    return max(capacitance.items(), key=lambda item: item[1])
+
+
+def energy_sentence(pair):
+    """The note's sentence on energy, from the measured ratio of a pair at tt."""
+    ours = pair["cells"][pair["leaf"]]["corners"]["tt"]["largest_energy"]["total_fj"]
+    theirs = pair["cells"][pair["kit"]]["corners"]["tt"]["largest_energy"]["total_fj"]
+    listed = pair["liberty"]["tt"]["largest_energy_fj"]
+    short = pair["kit"].replace("sky130_fd_sc_hd__", "")
+    return (f"Characterised by the same code on {kit.STYLES[pair['style']]} netlists of both (run K), its largest "
+            f"rise plus fall energy of a pin and output at tt is {ours:.2f} fJ against {theirs:.2f} fJ for {short}, "
+            f"a ratio of {ours / theirs:.2f}, while {short}'s own Liberty, which another flow characterised, gives "
+            f"{listed:.2f} fJ.")
 
 
 def read_swing(path):
@@ -179,7 +250,7 @@ def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def write_cell(name, module, libraries, kit_groups, reports, swings, kit_point, runs):
+def write_cell(name, module, libraries, kit_groups, reports, swings, kit_report, runs):
     lines = [f"<!-- generated by {COMMAND} from the sign-off reports, the Liberty files and the benches; "
              "do not edit -->", f"# {name}", ""]
     description = getattr(module, "DESCRIPTION", name)
@@ -296,49 +367,66 @@ def write_cell(name, module, libraries, kit_groups, reports, swings, kit_point, 
     lines += [f"The levels are sampled {swings[0][2][1]}.", ""]
 
     # kit point
-    if kit_point and name == "FA_X1":
-        lines += ["## The kit's full adder characterised here", "",
-                  f"{kit_point['cell']}, extracted by `signoff extract` and characterised by the same code, from "
-                  f"{kit_point['pin']} to {kit_point['output']} ({kit_point['sense']}) at {kit_point['corner']}, "
-                  f"beside the kit's own Liberty and FA_X1 at the same point (run K and run C).", "",
-                  "| table | slew (ns) | load (fF) | fa_1 here (ns) | fa_1 kit Liberty (ns) | difference | FA_X1 (ns) |",
-                  "|---|---|---|---|---|---|---|"]
-        cell_group = libraries["tt"].one("cell", name)
-        for row in kit_point["rows"]:
-            timing = [group for group in cell_group.one("pin", kit_point["output"]).find("timing")
-                      if group.attributes["related_pin"] == kit_point["pin"]
-                      and group.attributes["timing_sense"] == kit_point["sense"]]
-            index_1, index_2, rows = liberty.lookup(timing[0].one(row["table"]))
-            ours = interpolate(index_1, index_2, rows, row["slew_ns"], row["load_pf"])
-            verdict = "" if row["agrees"] else f" (over {kit_point['limit_pct']:g}%, a listed miss)"
+    pair = kit_pair(kit_report, name)
+    point = kit_report["kit_point"]
+    if point["cell"] == pair["kit"]:
+        leaf_rows = {row["edge"]: row for row in pair["cells"][name]["corners"][point["corner"]]["timing"]
+                     if (row["pin"], row["output"], row["sense"]) == (point["pin"], point["output"], point["sense"])}
+        if sorted(leaf_rows) != ["fall", "rise"]:
+            raise DatasheetError(f"the kit report has no {name} arc from {point['pin']} to {point['output']}")
+        short = point["cell"].replace("sky130_fd_sc_hd__", "")
+        lines += [f"## The kit's {short} against its own Liberty", "",
+                  f"{point['cell']}, extracted by `signoff extract` and characterised by the same code, from "
+                  f"{point['pin']} to {point['output']} ({point['sense']}) at {point['corner']}, beside the kit's own "
+                  f"Liberty and {name} at the same point, both on {kit.STYLES[point['style']]} netlists (run K).", "",
+                  f"| table | slew (ns) | load (fF) | {short} here (ns) | {short} kit Liberty (ns) | difference | "
+                  f"{name} (ns) |", "|---|---|---|---|---|---|---|"]
+        for row in point["rows"]:
+            edge = "rise" if "rise" in row["table"] else "fall"
+            figure = "delay_ns" if row["table"].startswith("cell_") else "slew_ns"
+            verdict = "" if row["agrees"] else f" (over {point['limit_pct']:g}%, a listed miss)"
             lines.append(f"| {row['table']} | {row['slew_ns']:.4g} | {row['load_pf'] * 1000:.2f} | "
                          f"{row['ours_ns']:.4f} | {row['kit_ns']:.4f} | {row['difference_pct']:+.1f}%{verdict} | "
-                         f"{ours:.4f} |")
+                         f"{leaf_rows[edge][figure]:.4f} |")
         lines.append("")
 
     # against the nearest kit cell
-    kit_group = kit_groups[kit_name]["tt"]
-    ours_delay = max(worst_delay(libraries["tt"].one("cell", name), output, slew, load)[0] for output in outputs)
-    kit_outputs = [pin.arguments[0] for pin in kit_group.find("pin") if pin.attributes.get("direction") == "output"]
-    kit_delay = max(worst_delay(kit_group, output, slew, load)[0] for output in kit_outputs)
-
-    ours_leakage = float(libraries["tt"].one("cell", name).attributes["cell_leakage_power"])
-    kit_leakage = float(kit_group.attributes["cell_leakage_power"])
-    comparison = [("area (um2)", area, kit_area), ("worst delay (ns)", ours_delay, kit_delay),
-                  ("largest rise plus fall energy of a pin and output (fJ)",
-                   largest_energy(libraries["tt"].one("cell", name), slew, load), largest_energy(kit_group, slew, load)),
-                  ("mean leakage (nW)", ours_leakage, kit_leakage)]
+    style = kit.STYLES[pair["style"]]
+    if pair["style"] == "c":
+        why = (f"`signoff extract` writes the kit's cells without resistance, so {name} is extracted once more in "
+               f"that style for this table, and its figures here differ from the RC figures above.")
+    else:
+        why = "Both netlists hold resistance as well as capacitance."
     lines += ["## Against the kit cell", "",
-              f"At tt and the same table point. {name}'s figures come from runs A and C, {kit_name}'s from the "
-              "kit's own tt Liberty, which another flow characterised on the kit's netlist, so the energy and "
-              "leakage ratios are a guide, not a measurement on one bench.", "",
-              f"| figure | {name} | {kit_name} | ratio |", "|---|---|---|---|"]
-    for label, ours, theirs in comparison:
-        lines.append(f"| {label} | {number(ours)} | {number(theirs)} | {ours / theirs:.2f} |")
+              f"{name} and {kit_name} are characterised by the same code at the same table point, on {style} "
+              f"netlists from `signoff extract` (run K). {why} Each delay is the slowest side state of its arc, each "
+              f"energy the largest share over the side states, and the leakage and input capacitance are taken as "
+              f"in the Liberty. The last column is the kit's own Liberty at the same point, which another flow "
+              f"characterised, and is context only.", "",
+              f"| figure | corner | {name} | {kit_name} | ratio | {kit_name} Liberty |", "|---|---|---|---|---|---|"]
+    for corner in ("tt", "ss"):
+        ours = pair["cells"][name]["corners"][corner]
+        theirs = pair["cells"][kit_name]["corners"][corner]
+        listed = pair["liberty"][corner]
+        delays = [cell["worst_delay"] for cell in (ours, theirs)]
+        spent = [cell["largest_energy"] for cell in (ours, theirs)]
+        pins = [largest_pin(cell["capacitance_ff"]) for cell in (ours, theirs, listed)]
+        rows = [("worst delay (ns)", [delay["delay_ns"] for delay in delays], listed["worst_delay_ns"],
+                 [f"{delay['pin']} to {delay['output']}, {delay['edge']}" for delay in delays]),
+                ("largest rise plus fall energy of a pin and output (fJ)",
+                 [energy["total_fj"] for energy in spent], listed["largest_energy_fj"],
+                 [f"{energy['pin']} to {energy['output']}" for energy in spent]),
+                ("mean leakage (nW)", [ours["leakage_nw"], theirs["leakage_nw"]], listed["leakage_nw"], None),
+                ("largest input capacitance (fF)", [pin[1] for pin in pins[:2]], pins[2][1],
+                 [pin[0] for pin in pins[:2]])]
+        for label, values, context, where in rows:
+            cells = [number(value) + (f" ({where[index]})" if where else "") for index, value in enumerate(values)]
+            lines.append(f"| {label} | {corner} | {cells[0]} | {cells[1]} | {values[0] / values[1]:.2f} | "
+                         f"{number(context)} |")
     lines.append("")
     note = getattr(module, "DATASHEET_NOTE", None)
     if note:
-        lines += [" ".join(note.split()), ""]
+        lines += [" ".join(note.split()).replace("{energy}", energy_sentence(pair)), ""]
 
     # sign-off
     lines += ["## Sign-off", "", "| check | result (run A) |", "|---|---|"]
@@ -368,12 +456,7 @@ def main(argv=None):
         kit_groups = {}
         for kit_name in KIT_CELLS.values():
             kit_groups[kit_name] = {"tt": liberty.parse(liberty.cell_text(kit_library(CORNERS["tt"]), kit_name))}
-        kit_point = None
-        if os.path.isfile(args.kit_point):
-            with open(args.kit_point) as handle:
-                kit_point = json.load(handle)
-        else:
-            raise DatasheetError(f"{args.kit_point} is missing: run `make kit-point`")
+        kit_report = read_kit_report(args.kit_point)
 
         # swing levels at every corner of both runs
         swings = []
@@ -388,21 +471,21 @@ def main(argv=None):
                     continue
                 swings.append((corner, run, read_swing(folder / corner / "post.log")))
 
-        revision = commit(Path(args.cells_report).resolve().parent)
         runs = [
-            ("A", "`signoff run signoff/cells.toml`",
-             f"verdict {reports['cells']['verdict']}, report of {modified(args.cells_report)} on {revision}"),
-            ("B", "`signoff run signoff/corners.toml`",
-             f"verdict {reports['corners']['verdict']}, report of {modified(args.corners_report)} on {revision}"),
+            ("A", "`signoff run signoff/cells.toml`", f"verdict {reports['cells']['verdict']}, report of "
+             f"{modified(args.cells_report)} {commit(args.cells_report)}"),
+            ("B", "`signoff run signoff/corners.toml`", f"verdict {reports['corners']['verdict']}, report of "
+             f"{modified(args.corners_report)} {commit(args.corners_report)}"),
             ("C", "`jetboothtile char --corners tt,ss`",
              ", ".join(f"{shown(path)} (sha256 {digest(path)})" for path in library_files.values())),
-            ("K", "`jetboothtile kit-point`", f"{shown(args.kit_point)} of {modified(args.kit_point)} on {revision}"),
+            ("K", "`jetboothtile kit-point`",
+             f"{shown(args.kit_point)} of {modified(args.kit_point)} {commit(args.kit_point)}"),
         ]
         os.makedirs(args.out, exist_ok=True)
         for name, module in CELLS.items():
             if not getattr(module, "FUNCTIONS", None):
                 continue
-            text = write_cell(name, module, libraries, kit_groups, reports, swings, kit_point, runs)
+            text = write_cell(name, module, libraries, kit_groups, reports, swings, kit_report, runs)
             path = os.path.join(args.out, f"{name}.md")
             with open(path, "w") as handle:
                 handle.write(text)

@@ -416,19 +416,23 @@ def screened(arc, rise, fall=None, settle=None, energy=None, steps=None, slews=N
     times in ps, energies in fJ (slews and energies by default the delays' numbers) and time steps of
     each input direction.
     """
+    def at(values, point):
+        """A (small, large) pair at a screen point, the centre taking their mean."""
+        return (values[0], (values[0] + values[1]) / 2, values[1])[point]
+
     found = {}
     for side in arc.states:
         for point, (input_slew, load) in enumerate(characterise.screen_points(LOADS)):
             edges, energies = {}, {}
             for name, table in (("rise", rise), ("fall", fall or rise)):
-                edges[name] = Edge(name == "rise", table[side][point] * PS,
-                                   (slews or {}).get((side, name), table[side])[point] * PS,
-                                   (settle or {}).get((side, name), (40, 400))[point] * PS)
-                energies[name] = (energy or {}).get((side, name), table[side])[point] * 1e-15
+                edges[name] = Edge(name == "rise", at(table[side], point) * PS,
+                                   at((slews or {}).get((side, name), table[side]), point) * PS,
+                                   at((settle or {}).get((side, name), (40, 400)), point) * PS)
+                energies[name] = at((energy or {}).get((side, name), table[side]), point) * 1e-15
             counts = (steps or {}).get(side, ((100, 200), (100, 200)))
             found[(arc.pin, arc.output, side, input_slew, load)] = PulseResult(
                 edges, energies, {}, {"rise": True, "fall": False},
-                {True: counts[0][point], False: counts[1][point]})
+                {True: at(counts[0], point), False: at(counts[1], point)})
     return found
 
 
@@ -440,14 +444,14 @@ def test_choose_takes_the_slowest_at_either_screen_point():
     rise = {SIDES[0]: (100, 400), SIDES[1]: (80, 500), SIDES[2]: (95.1, 300), SIDES[3]: (94.9, 300)}
     fall = {SIDES[0]: (50, 200), SIDES[1]: (50, 200), SIDES[2]: (50, 200), SIDES[3]: (60, 250)}
     results = screened(arc, rise, fall)
-    assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES) == [SIDES[0], SIDES[2], SIDES[1]]
-    assert characterise.choose(arc, "fall", results, LOADS, EQUAL_SHARES) == [SIDES[3]]
+    assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES, near=0.05) == [SIDES[0], SIDES[2], SIDES[1]]
+    assert characterise.choose(arc, "fall", results, LOADS, EQUAL_SHARES, near=0.05) == [SIDES[3]]
 
 
 def test_choose_ignores_the_order_of_the_states():
     rise = {SIDES[0]: (100, 400), SIDES[1]: (80, 500), SIDES[2]: (95.1, 300), SIDES[3]: (94.9, 300)}
     arc = Arc("A", "SUM", "positive_unate", tuple(reversed(SIDES)))
-    assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES) == [SIDES[0], SIDES[2],
+    assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES, near=0.05) == [SIDES[0], SIDES[2],
                                                                                           SIDES[1]]
 
 
@@ -455,14 +459,14 @@ def test_choose_with_the_screen_points_swapped():
     rise = {SIDES[0]: (400, 100), SIDES[1]: (500, 80), SIDES[2]: (300, 95.1), SIDES[3]: (300, 94.9)}
     for order in (SIDES, list(reversed(SIDES))):
         arc = Arc("A", "SUM", "positive_unate", tuple(order))
-        assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES) == [SIDES[1], SIDES[0],
+        assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES, near=0.05) == [SIDES[1], SIDES[0],
                                                                                               SIDES[2]]
 
 
 def test_choose_with_one_state_slowest_at_both_points():
     rise = {SIDES[0]: (100, 500), SIDES[1]: (50, 200), SIDES[2]: (50, 200), SIDES[3]: (50, 200)}
     arc = Arc("A", "SUM", "positive_unate", tuple(SIDES))
-    assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES) == [SIDES[0]]
+    assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES, near=0.05) == [SIDES[0]]
 
 
 def test_choose_keeps_a_state_of_the_largest_energy():
@@ -471,7 +475,7 @@ def test_choose_keeps_a_state_of_the_largest_energy():
     for first, second in ((SIDES[1], SIDES[3]), (SIDES[3], SIDES[1])):
         energy = {(SIDES[0], "rise"): (10, 10), (SIDES[2], "rise"): (10, 10), (first, "rise"): (30, 12),
                   (second, "rise"): (12, 30)}
-        chosen = characterise.choose(arc, "rise", screened(arc, rise, energy=energy), LOADS, EQUAL_SHARES)
+        chosen = characterise.choose(arc, "rise", screened(arc, rise, energy=energy), LOADS, EQUAL_SHARES, near=0.05)
         assert chosen == [SIDES[0], first, second]
 
 
@@ -482,7 +486,22 @@ def test_choose_keeps_a_state_of_the_largest_slew():
     for slower, chosen in (((30, 30), [SIDES[0]]), ((30, 90), [SIDES[0], SIDES[1]])):
         slews = {(SIDES[0], "rise"): (40, 80), (SIDES[1], "rise"): slower}
         results = screened(arc, rise, energy=energy, slews=slews)
-        assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES) == chosen
+        assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES, near=0.05) == chosen
+
+
+def test_choose_leaves_out_the_slew_at_the_largest_point():
+    arc = Arc("A", "SUM", "positive_unate", (SIDES[0], SIDES[1]))
+    rise = {SIDES[0]: (100, 500), SIDES[1]: (50, 200)}
+    energy = {(SIDES[0], "rise"): (20, 20), (SIDES[1], "rise"): (10, 10)}
+
+    # the second state's slew is the largest at the largest point only, then at the centre too
+    for slower, chosen in (((30, 50, 90), [SIDES[0]]), ((30, 90, 90), [SIDES[0], SIDES[1]])):
+        slews = {(SIDES[0], "rise"): (40, 80), (SIDES[1], "rise"): (slower[0], slower[2])}
+        results = screened(arc, rise, energy=energy, slews=slews)
+        centre = characterise.screen_points(LOADS)[1]
+        results[(arc.pin, arc.output, SIDES[1]) + centre].edges["rise"].slew = slower[1] * PS
+        found = characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES, near=0.05)
+        assert found == chosen
 
 
 def test_choose_compares_energy_shares_not_energies():
@@ -491,9 +510,9 @@ def test_choose_compares_energy_shares_not_energies():
     energy = {(SIDES[0], "rise"): (20, 20), (SIDES[1], "rise"): (30, 30), (SIDES[2], "rise"): (10, 10),
               (SIDES[3], "rise"): (10, 10)}
     results = screened(arc, rise, energy=energy)
-    assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES) == [SIDES[0], SIDES[1]]
+    assert characterise.choose(arc, "rise", results, LOADS, EQUAL_SHARES, near=0.05) == [SIDES[0], SIDES[1]]
     shared = {**EQUAL_SHARES, SIDES[1]: 2}
-    assert characterise.choose(arc, "rise", results, LOADS, shared) == [SIDES[0]]
+    assert characterise.choose(arc, "rise", results, LOADS, shared, near=0.05) == [SIDES[0]]
 
 
 @pytest.mark.parametrize("slower, chosen", [(100.9, [SIDES[1], SIDES[0]]), (101.1, [SIDES[1]])])
@@ -512,26 +531,28 @@ def test_choose_of_none_fills_every_state():
     assert characterise.choose(arc, "rise", screened(arc, rise), LOADS, EQUAL_SHARES, near=None) == SIDES
 
 
-def test_fill_hold_comes_from_the_screen_of_its_state_and_edge():
+@pytest.mark.parametrize("states", [(SIDES[0], SIDES[1]), (SIDES[1], SIDES[0])])
+def test_fill_hold_is_the_longest_of_the_filled_states_of_its_edge(states):
     arc = Arc("A", "SUM", "positive_unate", (SIDES[0], SIDES[1]))
     rise = {SIDES[0]: (100, 400), SIDES[1]: (80, 500)}
-    settle = {(SIDES[0], "rise"): (70, 900), (SIDES[1], "fall"): (90, 600)}
+    settle = {(SIDES[0], "rise"): (70, 900), (SIDES[1], "rise"): (95, 300), (SIDES[1], "fall"): (90, 600)}
     results = screened(arc, rise, settle=settle)
-    (_, small_load), (_, large_load) = characterise.screen_points(LOADS)
+    points = characterise.screen_points(LOADS)
+    small_load, large_load = points[0][1], points[-1][1]
 
-    # check the state's own settling time, doubled and scaled by the load
-    assert characterise.hold(arc, "rise", SIDES[0], results, LOADS, large_load) == pytest.approx(
+    # check the longest settling time, doubled and scaled by the load
+    assert characterise.hold(arc, "rise", states, results, LOADS, large_load) == pytest.approx(
         characterise.SETTLE_MARGIN + 2 * 900 * PS, rel=1e-9)
-    assert characterise.hold(arc, "rise", SIDES[0], results, LOADS, large_load / 2) == pytest.approx(
+    assert characterise.hold(arc, "rise", states, results, LOADS, large_load / 2) == pytest.approx(
         characterise.SETTLE_MARGIN + 2 * 450 * PS, rel=1e-9)
-    assert characterise.hold(arc, "fall", SIDES[1], results, LOADS, large_load) == pytest.approx(
+    assert characterise.hold(arc, "fall", states, results, LOADS, large_load) == pytest.approx(
         characterise.SETTLE_MARGIN + 2 * 600 * PS, rel=1e-9)
-    assert characterise.hold(arc, "rise", SIDES[1], results, LOADS, large_load) == pytest.approx(
-        characterise.SETTLE_MARGIN + 2 * 400 * PS, rel=1e-9)
+    assert characterise.hold(arc, "rise", (SIDES[1],), results, LOADS, large_load) == pytest.approx(
+        characterise.SETTLE_MARGIN + 2 * 300 * PS, rel=1e-9)
 
     # check the small screen point bounds it at small loads
-    assert characterise.hold(arc, "fall", SIDES[1], results, LOADS, small_load) == pytest.approx(
-        characterise.SETTLE_MARGIN + 2 * 90 * PS, rel=1e-9)
+    assert characterise.hold(arc, "rise", states, results, LOADS, small_load) == pytest.approx(
+        characterise.SETTLE_MARGIN + 2 * 95 * PS, rel=1e-9)
 
 
 def test_step_direction_comes_from_the_screen():
@@ -539,7 +560,7 @@ def test_step_direction_comes_from_the_screen():
     results = screened(arc, {SIDES[0]: (100, 400)})
     assert characterise.direction(arc, "rise", SIDES[0], results, LOADS) is True
     assert characterise.direction(arc, "fall", SIDES[0], results, LOADS) is False
-    small, _ = characterise.screen_points(LOADS)
+    small = characterise.screen_points(LOADS)[0]
     results[(arc.pin, arc.output, SIDES[0]) + small].inputs["rise"] = False
     with pytest.raises(MeasurementError, match="rises at one screen point and falls at the other"):
         characterise.direction(arc, "rise", SIDES[0], results, LOADS)
@@ -676,6 +697,98 @@ def test_pulse_file_without_supply_current_fails(tmp_path):
 
 # session decks
 
+# one measured step
+
+STEP_UP = spice.Step("A", "Y", (), 60 * PS, 5e-15, True, 1e-9)
+STEP_DOWN = spice.Step("A", "Y", (), 60 * PS, 5e-15, False, 1e-9)
+
+
+def write_step_file(path, job, output, supply_peak, pin_peak, end=None):
+    """A cell's step in wrdata form, every column piecewise linear, with the leakage moving during the ramp."""
+    start, ramp_end = spice.START, spice.START + job.ramp
+    end = job.stop if end is None else end
+    low, high = (0.0, VDD) if job.rising else (VDD, 0.0)
+    pin = [(0.0, low), (start, low), (ramp_end, high)]
+    leakage = [(0.0, LEAK_LOW), (start, LEAK_LOW), (ramp_end, LEAK_HIGH)]
+    sign = -1 if job.rising else 1
+    columns = {
+        "v(a)": [(1, pin)],
+        "v(y)": [(1, output)],
+        "i(va)": [(sign, triangle(start, ramp_end, pin_peak))],
+        "i(vvpwr)": [(-1, leakage), (-1, triangle(200 * PS, 400 * PS, supply_peak))],
+        "i(vvpb)": [(-1, [(0.0, WELL)])],
+    }
+    moments = {end}
+    for parts in columns.values():
+        for _, points in parts:
+            moments |= {moment for moment, _ in points if moment <= end}
+    moments = sorted(moments)
+    moments = sorted(set(moments) | {(left + right) / 2 for left, right in zip(moments, moments[1:])})
+    lines = [" ".join(["time"] + list(columns))]
+    for moment in moments:
+        values = [sum(part_sign * piecewise(points, moment) for part_sign, points in parts)
+                  for parts in columns.values()]
+        lines.append(" ".join(repr(value) for value in [moment] + values))
+    path.write_text("\n".join(lines) + "\n")
+    return path, len(moments)
+
+
+FALLING_OUTPUT = [(0.0, VDD), (200 * PS, VDD), (400 * PS, 0.0)]
+RISING_OUTPUT = [(0.0, 0.0), (200 * PS, 0.0), (500 * PS, VDD)]
+
+
+def test_rising_step_gives_its_edge_energy_and_charge(tmp_path):
+    path, rows = write_step_file(tmp_path / "point0000.txt", STEP_UP, FALLING_OUTPUT, FALL_PEAK, PIN_RISE_PEAK)
+    result = characterise.measure_step(path, STEP_UP, VDD)
+    assert list(result.edges) == ["fall"]
+    assert result.edges["fall"].delay == pytest.approx(200 * PS, rel=1e-9)
+    assert result.edges["fall"].slew == pytest.approx(120 * PS, rel=1e-9)
+    assert result.energy["fall"] == pytest.approx(VDD * 0.5 * FALL_PEAK * 200 * PS, rel=1e-9)
+    assert result.charge == {"rise": pytest.approx(0.5 * PIN_RISE_PEAK * STEP_UP.ramp, rel=1e-9)}
+    assert result.inputs == {"fall": True}
+    assert result.steps == {True: rows}
+
+
+def test_falling_step_takes_the_load_off_its_rising_output(tmp_path):
+    path, _ = write_step_file(tmp_path / "point0000.txt", STEP_DOWN, RISING_OUTPUT, RISE_PEAK, PIN_FALL_PEAK)
+    result = characterise.measure_step(path, STEP_DOWN, VDD)
+    assert result.edges["rise"].delay == pytest.approx(250 * PS, rel=1e-9)
+    assert result.edges["rise"].slew == pytest.approx(180 * PS, rel=1e-9)
+    assert result.energy["rise"] == pytest.approx(VDD * 0.5 * RISE_PEAK * 200 * PS - STEP_DOWN.load * VDD ** 2,
+                                                  rel=1e-9)
+    assert result.charge == {"fall": pytest.approx(0.5 * PIN_FALL_PEAK * STEP_DOWN.ramp, rel=1e-9)}
+    assert result.inputs == {"rise": False}
+
+
+@pytest.mark.parametrize("job, output, peak", [(STEP_UP, FALLING_OUTPUT, -PIN_RISE_PEAK),
+                                               (STEP_DOWN, RISING_OUTPUT, -PIN_FALL_PEAK)])
+def test_step_with_a_reversed_pin_charge_fails(tmp_path, job, output, peak):
+    path, _ = write_step_file(tmp_path / "point0000.txt", job, output, FALL_PEAK, peak)
+    with pytest.raises(MeasurementError, match="must draw a positive charge"):
+        characterise.measure_step(path, job, VDD)
+
+
+def test_step_unsettled_at_its_end_fails(tmp_path):
+    output = [(0.0, VDD), (200 * PS, VDD), (1140 * PS, 0.1 * VDD), (1200 * PS, 0.0)]
+    path, _ = write_step_file(tmp_path / "point0000.txt", STEP_UP, output, FALL_PEAK, PIN_RISE_PEAK)
+    with pytest.raises(MeasurementError, match="has not settled"):
+        characterise.measure_step(path, STEP_UP, VDD)
+
+
+def test_step_file_ending_early_fails(tmp_path):
+    path, _ = write_step_file(tmp_path / "point0000.txt", STEP_UP, FALLING_OUTPUT, FALL_PEAK, PIN_RISE_PEAK,
+                              end=STEP_UP.stop - 100 * PS)
+    with pytest.raises(MeasurementError, match="ends at"):
+        characterise.measure_step(path, STEP_UP, VDD)
+
+
+def test_step_keys_of_the_two_directions_differ():
+    assert STEP_UP.key != STEP_DOWN.key
+    assert STEP_UP.key[:5] == STEP_DOWN.key[:5]
+    assert STEP_UP.stop == pytest.approx(spice.START + 100 * PS + 1e-9, rel=1e-12)
+    assert STEP_UP.longest == pytest.approx(spice.STEP_SHARE * 1e-9, rel=1e-12)
+
+
 DECK_PORTS = ["A", "B", "C", "S", "VGND", "VNB", "VPB", "VPWR"]
 DECK_JOBS = [
     spice.Pulse("A", "S", state(B=0), 60 * PS, 2e-15, settle=1e-9),
@@ -768,6 +881,48 @@ def test_deck_prints_the_leakage_of_its_point(tmp_path):
     assert "let leak_current = -(i(vvpwr) + i(vvpb))" in leakage
     assert 'echo "leakage 2 $&leak_current"' in leakage
     assert not any(line.startswith(("tran", "wrdata")) for line in leakage)
+
+
+def test_deck_ramps_a_step_once_with_its_largest_time_step(tmp_path):
+    path = tmp_path / "session.sp"
+    jobs = [spice.Step("A", "S", state(B=1), 60 * PS, 2e-15, False, 0.5e-9)]
+    spice.write_deck(path, "HA_T", TT, "/build/models_tt.spice", "/extracted/HA_T.spice", DECK_PORTS, ["A", "B"],
+                     ["C", "S"], jobs, spice.options(1e-3, 0.3))
+    lines = path.read_text().splitlines()
+    assert ".option method=gear reltol=0.001 trtol=0.3 klu" in lines
+    job = jobs[0]
+    sources = altered_sources(lines)
+    assert [level for _, level in sources["a"]] == [VDD, VDD, 0.0, 0.0]
+    assert [time for time, _ in sources["a"]] == pytest.approx([0.0, spice.START, spice.START + job.ramp, job.stop],
+                                                                rel=1e-8)
+    assert [level for _, level in sources["b"]] == [VDD, VDD]
+    assert altered_loads(lines) == {"cs": 2e-15, "cc": 1e-18}
+    longest = spice.number(0.1 * 0.5e-9)
+    assert f"tran {longest} {spice.number(job.stop)} 0 {longest}" in lines
+    assert "wrdata point0000.txt v(a) v(s) i(va) i(vvpwr) i(vvpb)" in lines
+
+
+@pytest.mark.parametrize("reltol, trtol", [(0, 0.1), (-1e-3, 0.1), (1e-3, 10), (1e-3, 0), (True, 0.1), ("1e-3", 0.1)])
+def test_options_refuse_a_tolerance_out_of_range(reltol, trtol):
+    with pytest.raises(ValueError):
+        spice.options(reltol, trtol)
+
+
+def test_options_of_the_defaults():
+    assert spice.OPTIONS == "method=gear reltol=0.0001 trtol=0.1 klu"
+    assert spice.options(1e-3, 9.99) == "method=gear reltol=0.001 trtol=9.99 klu"
+
+
+def test_elements_count_devices_and_parasitics(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n.subckt CELL A Y\nX0 Y A VGND VGND sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
+                       "R0 A A_1 12.5\nC0 Y 0 1f\nC1 A 0 2f\n.ends\n")
+    assert characterise.elements(netlist) == 4
+    netlist.write_text("* cell\n.subckt CELL A Y\n.ends\n")
+    with pytest.raises(SimulationError, match="no element"):
+        characterise.elements(netlist)
+    with pytest.raises(SimulationError, match="cannot read"):
+        characterise.elements(tmp_path / "missing.spice")
 
 
 # sessions with a fake ngspice
@@ -1102,9 +1257,8 @@ PAIR_PORTS = [("A", "INPUT"), ("Y", "OUTPUT"), ("YN", "OUTPUT"), ("VGND", "INOUT
 Q_UP, Q_DOWN = 20e-15, 12e-15
 
 
-@pytest.fixture
-def pair(tmp_path, monkeypatch):
-    """The pair cell characterised through a fake ngspice that draws a known charge at each step."""
+def characterise_pair(tmp_path, monkeypatch, workers):
+    """The pair cell characterised through a fake ngspice; the written library's text."""
     import sys
     from types import SimpleNamespace
 
@@ -1121,10 +1275,27 @@ def pair(tmp_path, monkeypatch):
         "X0 YN A VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
         "X1 YN A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n.ends\n")
     module = SimpleNamespace(NAME="PAIR", PORTS=PAIR_PORTS, FUNCTIONS={"Y": "A", "YN": "!A"}, LOADS=LOADS)
-    results = characterise.characterise([module], [TT], str(extracted), str(tmp_path / "work"), 2)
+    results = characterise.characterise([module], [TT], str(extracted), str(tmp_path / "work"), workers)
     path = tmp_path / "pair.lib"
     liberty.write(path, TT, {"PAIR": results[("PAIR", "tt")]}, {"PAIR": 5.0}, characterise.SLEWS, "tests")
-    return liberty.read(path).one("cell", "PAIR")
+    return path
+
+
+@pytest.fixture
+def pair(tmp_path, monkeypatch):
+    """The pair cell characterised through a fake ngspice that draws a known charge at each step."""
+    return liberty.read(characterise_pair(tmp_path, monkeypatch, 2)).one("cell", "PAIR")
+
+
+def test_pair_library_is_the_same_for_one_and_three_workers(tmp_path, monkeypatch):
+    texts, decks = [], []
+    for workers in (1, 3):
+        folder = tmp_path / f"workers{workers}"
+        folder.mkdir()
+        texts.append(characterise_pair(folder, monkeypatch, workers).read_text())
+        decks.append(sorted(path.relative_to(folder).as_posix() for path in folder.glob("work/tt/PAIR/*/session.sp")))
+    assert texts[0] == texts[1]
+    assert decks[0] == decks[1] and len(decks[0]) > 1
 
 
 def power_table(cell, output, group):

@@ -1,6 +1,8 @@
 """Datasheet figures"""
 
 import json
+import os
+import subprocess
 
 import pytest
 
@@ -132,3 +134,138 @@ def test_garbled_report_fails(tmp_path):
     path.write_text("{verdict")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_report(path)
+
+
+# report of the kit comparison
+
+def cell_figures(delay, energy, capacitance):
+    corner = dict(worst_delay=dict(delay_ns=delay, pin="A", output="Y", edge="rise"),
+                  largest_energy=dict(total_fj=energy, pin="A", output="Y"), leakage_nw=1.0,
+                  capacitance_ff=capacitance, timing=[], energy=[])
+    return {"tt": corner, "ss": corner}
+
+
+def kit_report(leaf_style="c", kit_style="c", corners=("tt", "ss")):
+    """A made-up report of one pair, with each netlist's style as given."""
+    listed = dict(worst_delay_ns=0.2, worst_arc="A rise (positive) to Y", largest_energy_fj=20.0, leakage_nw=0.01,
+                  capacitance_ff={"A": 2.0})
+    cells = {"LEAF": dict(netlist="build/extracted_c/LEAF.spice", style=leaf_style,
+                          corners={corner: figures for corner, figures in cell_figures(0.1, 30.0, {"A": 3.0}).items()
+                                   if corner in corners}),
+             "nokit_cell": dict(netlist="build/extracted/nokit_cell.spice", style=kit_style,
+                                corners=cell_figures(0.3, 40.0, {"A": 4.0}))}
+    return dict(pairs=[dict(leaf="LEAF", kit="nokit_cell", style="c", cells=cells,
+                            liberty={"tt": listed, "ss": listed})],
+                kit_point=dict(rows=[dict(table="cell_rise")]))
+
+
+def write_report(tmp_path, report):
+    path = tmp_path / "kit_point.json"
+    path.write_text(json.dumps(report))
+    return path
+
+
+def test_kit_report_of_one_style_is_read(tmp_path):
+    report = datasheet.read_kit_report(write_report(tmp_path, kit_report()))
+    assert datasheet.kit_pair(report, "LEAF")["kit"] == "nokit_cell"
+
+
+def test_missing_kit_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="make kit-point"):
+        datasheet.read_kit_report(tmp_path / "kit_point.json")
+
+
+def test_garbled_kit_report_fails(tmp_path):
+    path = tmp_path / "kit_point.json"
+    path.write_text('{"pairs": [')
+    with pytest.raises(datasheet.DatasheetError, match="not JSON"):
+        datasheet.read_kit_report(path)
+
+
+@pytest.mark.parametrize("leaf_style, kit_style", [("rc", "c"), ("c", "rc"), ("c", "lumped")])
+def test_kit_report_whose_styles_differ_fails(tmp_path, leaf_style, kit_style):
+    with pytest.raises(datasheet.DatasheetError, match="differ in extraction style"):
+        datasheet.read_kit_report(write_report(tmp_path, kit_report(leaf_style, kit_style)))
+
+
+def test_kit_report_without_a_corner_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no figures at ss"):
+        datasheet.read_kit_report(write_report(tmp_path, kit_report(corners=("tt",))))
+
+
+def test_kit_report_without_pairs_fails(tmp_path):
+    report = kit_report()
+    del report["pairs"]
+    with pytest.raises(datasheet.DatasheetError, match="pairs"):
+        datasheet.read_kit_report(write_report(tmp_path, report))
+
+
+def test_kit_report_without_the_cell_fails(tmp_path):
+    report = datasheet.read_kit_report(write_report(tmp_path, kit_report()))
+    with pytest.raises(datasheet.DatasheetError, match="0 pairs"):
+        datasheet.kit_pair(report, "FA_X1")
+
+
+@pytest.mark.parametrize("capacitance, pin", [({"A": 1.0, "B": 2.0}, "B"), ({"A": 2.0, "B": 1.0}, "A")])
+def test_largest_pin_in_either_order(capacitance, pin):
+    assert datasheet.largest_pin(capacitance) == (pin, 2.0)
+
+
+def test_largest_pin_of_nothing_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.largest_pin({})
+
+
+def test_energy_sentence_gives_the_measured_ratio(tmp_path):
+    pair = datasheet.kit_pair(datasheet.read_kit_report(write_report(tmp_path, kit_report())), "LEAF")
+    sentence = datasheet.energy_sentence(pair)
+    print(sentence)
+    assert "30.00 fJ against 40.00 fJ" in sentence and "a ratio of 0.75" in sentence and "20.00 fJ" in sentence
+    assert "capacitance-only" in sentence
+
+
+# commit of a report
+
+def checkout(tmp_path):
+    """A repository of two commits, 200 s apart from a fixed time, with a report in it."""
+    def git(*arguments, moment=1000000000):
+        stamp = f"@{moment} +0000"
+        environment = dict(os.environ, GIT_AUTHOR_DATE=stamp, GIT_COMMITTER_DATE=stamp, GIT_AUTHOR_NAME="test",
+                           GIT_AUTHOR_EMAIL="test@example.com", GIT_COMMITTER_NAME="test",
+                           GIT_COMMITTER_EMAIL="test@example.com")
+        return subprocess.run(["git", *arguments], cwd=tmp_path, env=environment, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    git("init", "-q")
+    commits = []
+    for moment, text in ((1000000000, "one"), (1000000200, "two")):
+        (tmp_path / "source.txt").write_text(text)
+        git("add", "source.txt")
+        git("commit", "-q", "-m", text, moment=moment)
+        commits.append(git("rev-parse", "--short", "HEAD"))
+    report = tmp_path / "build" / "report.json"
+    report.parent.mkdir()
+    report.write_text("{}")
+    return commits, report
+
+
+@pytest.mark.parametrize("moment, expected", [(1000000300, "on {1} with uncommitted changes"),
+                                              (1000000100, "while {0} was the last commit")])
+def test_report_names_the_commit_it_was_written_on(tmp_path, moment, expected):
+    commits, report = checkout(tmp_path)
+    os.utime(report, (moment, moment))
+    found = datasheet.commit(report)
+    print(f"report at {moment}: {found}")
+    assert found == expected.format(*commits)
+
+
+def test_report_older_than_every_commit_fails(tmp_path):
+    _, report = checkout(tmp_path)
+    os.utime(report, (999999900, 999999900))
+    with pytest.raises(datasheet.DatasheetError, match="older than every commit"):
+        datasheet.commit(report)
+
+
+def test_missing_report_has_no_commit(tmp_path):
+    checkout(tmp_path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.commit(tmp_path / "build" / "none.json")

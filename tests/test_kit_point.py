@@ -12,7 +12,7 @@ from jetboothtile.char.liberty import LibertyError
 REPORT = ROOT / "build" / "kit" / "kit_point.json"
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
-# the rise slew of fa_1's CIN to COUT arc lands 10.2% over the kit's tt Liberty
+# the rise slew of fa_1's CIN to COUT arc lands 10.5% over the kit's tt Liberty on its capacitance-only netlist
 MISSES = {"rise_transition"}
 
 
@@ -59,9 +59,12 @@ def test_garbled_figure_is_refused(ours, kit_value):
 @pytest.fixture(scope="module")
 def report():
     assert REPORT.is_file(), f"{REPORT} is missing: run `make kit-point`"
-    data = json.loads(REPORT.read_text())
+    data = json.loads(REPORT.read_text())["kit_point"]
     assert data["cell"] == "sky130_fd_sc_hd__fa_1" and data["corner"] == "tt"
+    assert (data["pin"], data["output"], data["sense"]) == ("CIN", "COUT", "positive_unate")
     assert data["limit_pct"] == kit.AGREEMENT_PCT
+    print(f"{data['cell']} on its {data['style']} netlist {data['netlist']}")
+    assert data["style"] == kit.extraction_style(ROOT / data["netlist"])
     return {row["table"]: row for row in data["rows"]}
 
 
@@ -80,7 +83,8 @@ def test_report_row_follows_the_rule(report, table):
 
 @pytest.mark.parametrize("table", [
     pytest.param(table, marks=pytest.mark.xfail(strict=True, reason="listed miss: fa_1's CIN to COUT rise slew "
-                                                                    "lands 10.2% over the kit's tt Liberty"))
+                                                                    "lands 10.5% over the kit's tt Liberty "
+                                                                    "(0.1175 against 0.1064 ns)"))
     if table in MISSES else table for table in TABLES])
 def test_kit_cell_lands_within_ten_percent_of_its_liberty(report, table):
     row = report[table]

@@ -76,8 +76,9 @@ MISSED = {
 
 def test_every_case_file_is_listed():
     listed = set(BREAKING) | set(LEGAL) | set(MISSED) | {path.name for path in CASES.glob("garbled_*.spice")}
-    # char_* netlists belong to the characteriser's tests
-    assert {path.name for path in CASES.glob("*.spice") if not path.name.startswith("char_")} == listed
+    # char_, subset_ and kit_style_ netlists belong to the characteriser's tests
+    others = ("char_", "subset_", "kit_style_")
+    assert {path.name for path in CASES.glob("*.spice") if not path.name.startswith(others)} == listed
 
 
 @pytest.mark.parametrize("name", sorted(BREAKING))

@@ -17,16 +17,15 @@ PORTS = [
 SITES = 10
 DESCRIPTION = ("Full adder: a static mirror adder whose carry and sum nodes are restored by an output inverter "
                "each. Every node is full swing.")
+# the datasheets fill {energy} with the measured ratio of the kit comparison
 DATASHEET_NOTE = """
 FA_X1 is 10 sites on the dense template, 1.25 times fa_1's area in a double-height cell. Both
 halves share six gate columns through joins across the VPWR rail, so every gate pitch is the
 contacted 0.48 um, and the outputs sit 0.34 um from their inverter's gate pad so that they cross
-the pad rows on li1. Its pfets are 0.72 um wide against fa_1's 0.42 um, which makes it faster and
-puts more gate charge on every input, and its extracted netlist holds 6.10 um2 of source and drain
-against fa_1's 4.66 um2. Both add to the switched charge, so its largest energy of a pin and output
-is above the figure in the kit's Liberty, which another flow characterised. Every nfet is the low-threshold
-nfet_01v8_lvt, which the library uses in every cell so that a node pulled up through an nfet keeps
-half the supply at the slow corners, and its off current sets the leakage.
+the pad rows on li1. Its pfets are 0.72 um wide against fa_1's 0.42 um, which makes it faster, and
+its extracted netlist holds 6.10 um2 of source and drain against fa_1's 4.66 um2. {energy} Every
+nfet is the low-threshold nfet_01v8_lvt, which the library uses in every cell so that a node pulled
+up through an nfet keeps half the supply at the slow corners, and its off current sets the leakage.
 """
 
 # Liberty functions and the output load index in pF (the kit's fa_1 grid)

@@ -15,11 +15,12 @@ from .measure import MeasurementError
 # the kit's input slew index in ns, its 20% to 80% time
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 
-# share of the slowest delay, or of the largest energy, within which a side state is filled too
-NEAR_SLOWEST = 0.05
+# Share of the largest delay, slew or energy share within which a side state is filled too. The
+# characterisation study found that 1% moves no table entry against filling every state.
+NEAR_SLOWEST = 0.01
 
 # sessions of each phase, for any number of workers
-SESSIONS = 32
+SESSIONS = 128
 
 # cost of a leakage operating point against one transient time step
 LEAKAGE_COST = 5
@@ -255,25 +256,51 @@ def run_phase(label, groups, work, workers):
 
 
 def screen_points(loads):
-    return ((SLEWS[0] * NS, loads[0] * PF), (SLEWS[-1] * NS, loads[-1] * PF))
+    """The smallest slew and load, the table's centre and the largest, in s and F."""
+    middle = len(SLEWS) // 2
+    return ((SLEWS[0] * NS, loads[0] * PF), (SLEWS[middle] * NS, loads[middle] * PF),
+            (SLEWS[-1] * NS, loads[-1] * PF))
+
+
+def ramps(arc, state, slew, load, hold):
+    """A rising and a falling ramp of the arc's pin from one side state."""
+    return [spice.Step(arc.pin, arc.output, state, slew, load, rising, hold) for rising in (True, False)]
+
+
+def screen_hold(load):
+    """A generous time for the output to settle after a screen ramp, from the load alone."""
+    return 2e-9 + 40e-9 * load / PF
+
+
+def by_point(found):
+    """Results of a phase with both ramps of each table point joined, and leakage kept apart."""
+    leakage = {key: value for key, value in found.items() if key[0] == "leakage"}
+    joined = merge({}, {key: value for key, value in found.items() if key[0] != "leakage"})
+    joined.update(leakage)
+    return joined
 
 
 def choose(arc, edge, screened, loads, shares, near=NEAR_SLOWEST):
     """Side states to fill for one arc and output edge.
 
-    At either screen point, a state is filled when its delay, its slew or its energy share lies within
-    near of the largest. A state that the screen shows apart on all three at both points is dropped.
-    near of None fills every state.
+    At any screen point, a state is filled when its delay or its energy share lies within near of the
+    largest, and at the smallest and centre points also when its slew does. At the largest load the
+    output stage sets the slew, so every state ties there and the slew test would keep them all. A
+    state that the screen shows apart on every test is dropped. near of None fills every state.
     """
     if near is None:
         return list(arc.states)
     chosen = []
-    for slew, load in screen_points(loads):
+    points = screen_points(loads)
+    for slew, load in points:
         pulses = [screened[(arc.pin, arc.output, state, slew, load)] for state in arc.states]
         delays = [pulse.edges[edge].delay for pulse in pulses]
         slews = [pulse.edges[edge].slew for pulse in pulses]
         energies = [pulse.energy[edge] / shares[state] for pulse, state in zip(pulses, arc.states)]
-        for index in measure.slowest(delays, near) + measure.slowest(slews, near) + measure.slowest(energies, near):
+        found = measure.slowest(delays, near) + measure.slowest(energies, near)
+        if (slew, load) != points[-1]:
+            found += measure.slowest(slews, near)
+        for index in found:
             if arc.states[index] not in chosen:
                 chosen.append(arc.states[index])
     return chosen
@@ -288,11 +315,14 @@ def direction(arc, edge, state, screened, loads):
     return found.pop()
 
 
-def hold(arc, edge, state, screened, loads, load):
-    """Time after a fill step's ramp for the output to settle: twice the screen's, scaled by the load."""
-    (small_slew, small_load), (large_slew, large_load) = screen_points(loads)
-    small = screened[(arc.pin, arc.output, state, small_slew, small_load)].edges[edge].settle
-    large = screened[(arc.pin, arc.output, state, large_slew, large_load)].edges[edge].settle
+def hold(arc, edge, states, screened, loads, load):
+    """Time after a fill ramp for the output to settle, the same for every filled state of the arc and
+    edge so that their energies share one window: twice the screen's longest, scaled by the load.
+    """
+    points = screen_points(loads)
+    (small_slew, small_load), (large_slew, large_load) = points[0], points[-1]
+    small = max(screened[(arc.pin, arc.output, state, small_slew, small_load)].edges[edge].settle for state in states)
+    large = max(screened[(arc.pin, arc.output, state, large_slew, large_load)].edges[edge].settle for state in states)
     return SETTLE_MARGIN + 2 * max(small, large * load / large_load)
 
 
@@ -407,10 +437,10 @@ def characterise(modules, corners, extracted, work, workers, only=None, settings
             for arc in arcs:
                 for state in arc.states:
                     for slew, load in screen_points(module.LOADS):
-                        job = spice.Pulse(arc.pin, arc.output, state, slew, load)
-                        if job not in jobs:
-                            jobs.append(job)
-            costs = [2.0 * size] * len(jobs)
+                        for job in ramps(arc, state, slew, load, screen_hold(load)):
+                            if job not in jobs:
+                                jobs.append(job)
+            costs = [1.0 * size] * len(jobs)
             jobs += [spice.Leakage(tuple(sorted(state.items()))) for state in logic.states()]
             costs += [LEAKAGE_COST * size] * (len(jobs) - len(costs))
             key = (module.NAME, corner.name)
@@ -422,7 +452,7 @@ def characterise(modules, corners, extracted, work, workers, only=None, settings
             for arc in arcs:
                 for state in arc.states:
                     results[key].shares[(arc.pin, state)] = moved(logic, arc.pin, state)
-    screened = run_phase("screen", groups, work, workers)
+    screened = {key: by_point(found) for key, found in run_phase("screen", groups, work, workers).items()}
 
     # plan the fill: one ramp a table point for the states that each arc and edge needs
     fill = {}
@@ -442,7 +472,7 @@ def characterise(modules, corners, extracted, work, workers, only=None, settings
                             if (arc.pin, arc.output, state, slew * NS, load * PF) in data:
                                 continue
                             jobs.append(spice.Step(arc.pin, arc.output, state, slew * NS, load * PF, rising,
-                                                   hold(arc, edge, state, data, result.loads, load * PF)))
+                                                   hold(arc, edge, chosen, data, result.loads, load * PF)))
                             costs.append(cost)
         fill[key] = dict(groups[key], jobs=jobs, costs=costs)
     filled = run_phase("fill", fill, work, workers)

@@ -17,7 +17,7 @@ from ..cells import CELLS
 GENERATOR = "python -m jetboothtile.char.study"
 
 # simulator settings tried, the first being the reference
-SETTINGS = ((1e-4, 0.1), (1e-4, 0.3), (1e-4, 1.0), (3e-4, 0.1), (3e-4, 0.3), (1e-3, 0.1), (1e-3, 0.3))
+SETTINGS = ((1e-4, 0.1), (1e-4, 0.3), (1e-3, 0.1))
 
 # side-state rules tried, the first being the reference: None fills every state
 RULES = (None, 0.05, 0.02, 0.01, 0.0)

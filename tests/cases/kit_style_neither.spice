@@ -1,0 +1,5 @@
+* an inverter extracted with no parasitic element
+.subckt INV A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1.3 as=0.1 ps=1.3 w=0.42 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 ad=0.1 pd=1.3 as=0.1 ps=1.3 w=0.84 l=0.15
+.ends INV
