@@ -251,7 +251,7 @@ of the project's own measurements had no test that could fail. Each finding is m
        in both orders, rise plus fall, a cell without power).
    * - K4
      - tests/test_kit_point.py tested its own copy of the 10% rule and never read ``agrees``.
-     - ``difference_pct`` and ``agrees`` in jetboothtile/char/kit.py, used by ``compare``, refuse a
+     - ``difference_pct`` and ``agrees`` in jetboothtile/char/kit.py, used by ``kit_point``, refuse a
        kit figure that is not above zero and any figure that is not finite.
      - tests/test_kit_point.py: just inside and just past 10% on both sides, exactly 10%, garbled
        figures, and each report row's ``agrees`` and difference against the rule.
@@ -274,3 +274,128 @@ of the project's own measurements had no test that could fail. Each finding is m
        to drc.
      - tests/test_pcells.py, with the PCells' own refusals just past and at each limit. A fet given
        ``fingers=True`` is drawn as one finger, which is a listed miss there.
+
+Characterisation cost change
+----------------------------
+
+A review of the change that cuts the characterisation's cost, made before it was built from the
+requirements, the plan and the change, worked cases through it by reading, with ngspice probes and
+with sign-off on a copy of the project. Its five findings are folded into the plan and built as
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The kit's cells are built from nfet_01v8 and pfet_01v8_hvt, so a subset holding only the
+       library's two devices stopped the extracted fa_1 with an unknown subcircuit.
+     - high
+     - The characteriser writes a subset at every run holding exactly the devices that the run's
+       netlists use, and stops on a device that the kit's models file does not define.
+     - tests/test_subset.py: a transient of each of nfet_01v8_lvt, pfet_01v8, nfet_01v8 and
+       pfet_01v8_hvt gives every printed value equal between the subset and the combined library at
+       tt, ss, ss_n40C_1v60 and ff_n40C_1v95; a netlist with a device that the kit lacks, a missing,
+       empty or garbled netlist and an unknown process are refused.
+   * - C2
+     - The full leaf library at the cost of 170409b would take about 190 CPU minutes, over what
+       2 cores allow in 60 minutes.
+     - high
+     - The budget is kept in CPU minutes, and the cost of a point and the number of points fall
+       before more cells are added: model subset, a tolerance chosen by a study, one ramp a fill
+       point with its hold and largest time step from the screen, side states dropped where the
+       screen shows them apart, and sessions formed by estimated cost.
+     - doc/ci_budget.md, with its measured CPU minutes on 8 cores and under ``taskset -c 0,1``;
+       doc/characterisation_study.md; tests/test_char_jobs.py.
+   * - C3
+     - A kind-models configuration of kit cells also checks points between the kit's coarse grid
+       points, where inv_4's cell_fall lies about 23% off a quadratic through its neighbours.
+     - medium
+     - No configuration of kit cells. The kit cells are characterised at the datasheets' table
+       point by the same code, reported and not gated.
+     - tests/test_kit_point.py (fa_1's CIN to COUT point against the kit's Liberty) and
+       tests/test_kit_hand.py (fa_1's energy against a hand-written deck).
+   * - C4
+     - fa_1's netlist from ``signoff extract`` holds no resistor while FA_X1's holds 143.
+     - medium
+     - Each leaf cell is also extracted with capacitance only (signoff/compare.toml), and each
+       comparison uses two netlists of one style, which the datasheet names.
+     - tests/test_kit_compare.py: the style reader, and a pair whose netlists differ in style is
+       refused.
+   * - C5
+     - A new locked file breaks every clone that lacks it.
+     - low
+     - No kit configuration is locked; signoff/compare.toml is the project's own and only
+       ``signoff extract`` reads it.
+     - The lock item of both configurations.
+
+Characteriser change review
+---------------------------
+
+A second review, given only the plan and the characteriser's change (single ramps from the
+operating point, holds and largest steps from the screen, the largest slew over the states, the
+side-state rule, sessions by cost and the model subset), worked cases through it with ngspice
+probes on the extracted FA_X1 and BENC at tt. Its findings and what became of them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At the largest slew and load the output stage sets the slew, and every FA_X1 state lies
+       within 0 to 1.4% of the largest there, so a slew test at that point fills every state.
+     - high
+     - The slew test is made at the smallest and centre screen points only.
+     - tests/test_char.py (a state whose slew is largest at the largest point only is dropped, one
+       largest at the centre is kept); doc/characterisation_study.md.
+   * - D2
+     - Two diagonal screen points miss a crossover inside the table: FA_X1's A to COUT fall from
+       B=1, CIN=0 is 5.4% and 4.2% faster at the two points but slowest at 53 ps and 8.85 fF.
+     - high
+     - The screen adds the table's centre point.
+     - doc/characterisation_study.md: each rule's tables against every state's.
+   * - D3
+     - The screen used pulses while the fill used ramps from the operating point, so the two
+       ranked states under different stimuli (FA_X1 A to COUT at 10 ps and 0.5 fF: 140.2 ps after
+       a pulse, 149.9 ps from the operating point), and two entries of each table came from pulses.
+     - medium
+     - The screen runs the same single ramps, a rising and a falling one from each state.
+     - tests/test_char.py: every deck of the pair cell ramps its pin once.
+   * - D4
+     - The operating point is not the worst history: FA_X1's A to COUT fall from B=1, CIN=0, reached
+       through two earlier steps, is 247.1 ps against 240.8 ps from the operating point (+2.6%),
+       and BENC's worst one-step history is +1.5%.
+     - medium
+     - Not built. The tables hold the ramp from the operating point, and the miss stands in
+       signoff/pending as ``study:char:history``.
+     - signoff/pending.
+   * - D5
+     - The reference tolerance itself lies up to about 0.9% (FA_X1) and 2.3% (BENC, B0 to X fall
+       at 0.65 ns and 0.5 fF) from a run with a 1 ps to 2.5 ps largest step on fast output edges
+       inside slow input ramps.
+     - medium
+     - Not built; the study keeps reltol 1e-4 and trtol 0.1 because no cheaper setting stays
+       within 1% of it.
+     - doc/characterisation_study.md.
+   * - D6
+     - Per-state holds gave the states of one table point energy windows of different lengths
+       (FA_X1 B rise from A=1, CIN=1: 3.38 fJ in its own window, 3.54 fJ in the arc's).
+     - low
+     - One hold for every filled state of an arc, edge and load: the longest of theirs.
+     - tests/test_char.py (the hold is the longest of the filled states, in both orders).
+   * - D7
+     - The cost estimate (time steps times elements) is about 2 times off between FA_X1 and BENC,
+       and 32 sessions leave a core idle at the end.
+     - low
+     - 128 sessions a phase, so that an error in the estimate spreads over many short sessions.
+     - doc/ci_budget.md (the characterisation's core use on 8 and 2 cores).

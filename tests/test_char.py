@@ -1297,6 +1297,14 @@ def test_pair_library_is_the_same_for_one_and_three_workers(tmp_path, monkeypatc
     assert texts[0] == texts[1]
     assert decks[0] == decks[1] and len(decks[0]) > 1
 
+    # every point ramps the pin once, in the screen as in the fill
+    for deck in (tmp_path / "workers1").glob("work/tt/PAIR/*/session.sp"):
+        for line in deck.read_text().splitlines():
+            if line.startswith("alter @va[pwl]"):
+                levels = [float(word) for word in line.split("[", 2)[2].split("]")[0].split()[1::2]]
+                if len(set(levels)) > 1:
+                    assert len(levels) == 4 and levels[0] == levels[1] != levels[2] == levels[3], line
+
 
 def power_table(cell, output, group):
     power = cell.one("pin", output).one("internal_power")

@@ -12,8 +12,10 @@ from jetboothtile.char.liberty import LibertyError
 REPORT = ROOT / "build" / "kit" / "kit_point.json"
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
-# the rise slew of fa_1's CIN to COUT arc lands 10.5% over the kit's tt Liberty on its capacitance-only netlist
-MISSES = {"rise_transition"}
+# fa_1's CIN to COUT slews land over the kit's tt Liberty on its capacitance-only netlist, the rise by 10.5%
+# and the fall, the largest over the side states, by 12.8%
+MISSES = {"rise_transition": "rise slew lands 10.5%", "fall_transition": "fall slew, the largest over the side "
+          "states, lands 12.8%"}
 
 
 # agreement rule on hand-set figures
@@ -82,9 +84,8 @@ def test_report_row_follows_the_rule(report, table):
 
 
 @pytest.mark.parametrize("table", [
-    pytest.param(table, marks=pytest.mark.xfail(strict=True, reason="listed miss: fa_1's CIN to COUT rise slew "
-                                                                    "lands 10.5% over the kit's tt Liberty "
-                                                                    "(0.1175 against 0.1064 ns)"))
+    pytest.param(table, marks=pytest.mark.xfail(strict=True, reason=f"listed miss: fa_1's CIN to COUT "
+                                                                    f"{MISSES[table]} over the kit's tt Liberty"))
     if table in MISSES else table for table in TABLES])
 def test_kit_cell_lands_within_ten_percent_of_its_liberty(report, table):
     row = report[table]

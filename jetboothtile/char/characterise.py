@@ -15,9 +15,10 @@ from .measure import MeasurementError
 # the kit's input slew index in ns, its 20% to 80% time
 SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
 
-# Share of the largest delay, slew or energy share within which a side state is filled too. The
-# characterisation study found that 1% moves no table entry against filling every state.
-NEAR_SLOWEST = 0.01
+# Share of the largest delay, slew or energy share within which a side state is filled too. None
+# fills every state: for FA_X1 and BENC the characterisation study found that every share it tried
+# moved some slew entry by more than 1% against filling every state.
+NEAR_SLOWEST = None
 
 # sessions of each phase, for any number of workers
 SESSIONS = 128

@@ -207,7 +207,8 @@ def report(records, reference_setting):
     lines += ["", "## Side states", "",
               f"At reltol {chosen[0]:g} and trtol {chosen[1]:g}, the tables that each rule fills are set beside "
               "those of every state at the same setting. A rule fills, for each arc and output edge, the states "
-              "whose delay, slew or energy share lies within its share of the largest at either screen point.", "",
+              "whose delay or energy share lies within its share of the largest at any of the three screen "
+              "points, or whose slew does at the smallest or centre point.", "",
               "| rule | transients | time steps | delays over | slews over | energies over |",
               "|---|---|---|---|---|---|"]
     chosen_rule = RULES[0]
@@ -239,7 +240,8 @@ def write_report(work, out):
              "are those of its ngspice runs.", ""] + body
     lines += ["", "## Chosen", "",
               f"The cheapest setting with no entry over the limit is reltol {setting[0]:g} and trtol {setting[1]:g}, "
-              f"and the cheapest rule with no entry over the limit at that setting fills {rule_name(near)}.", ""]
+              f"and the cheapest rule with no entry over the limit at that setting fills {rule_name(near)}. "
+              "The characteriser runs with both.", ""]
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     with open(out, "w") as handle:
         handle.write("\n".join(lines))

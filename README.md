@@ -27,8 +27,9 @@ BENC follows the extended truth table of the radix-4 Booth encoder in CNTFET (it
 | 111 | 1 | 0 | 0 | 0 | 1 |
 
 Each logic cell has a datasheet in doc/cells/ (FA_X1.md, BENC.md) with its pins, area, delays,
-energy, leakage and swing at tt and ss beside its nearest kit cell. The remaining cells of the plan
-are listed under `release:` in `signoff/pending` until they are built.
+energy, leakage and swing at tt and ss, and a comparison with its nearest kit cell in which both
+are characterised on capacitance-only netlists. The remaining cells of the plan are listed under
+`release:` in `signoff/pending` until they are built.
 
 Every logic cell has the supply pins VPWR, VGND, VPB (nwell) and VNB (substrate). Logic cells hold
 no taps, so a row needs a TAP at least every 15 um.
@@ -123,8 +124,14 @@ anything is written.
 ## Characterisation
 
 `jetboothtile char` characterises every logic cell in ngspice on the netlist that `signoff extract`
-writes (build/extracted/CELL.spice, with RC parasitics), with the kit's combined models, and writes
-one Liberty library for each corner. The committed libraries are lib/jetboothtile__tt_025C_1v80.lib
+writes (build/extracted/CELL.spice, with RC parasitics), and writes one Liberty library for each
+corner. The models are a subset of the kit's combined library that the run writes into
+build/char/models/ from the files under PDK_ROOT: the corner's parameters, the global models and
+exactly the devices that the netlists use. Loading it takes about 0.2 s where the combined library
+takes about 9 s, and tests/test_subset.py holds a transient of each of the four devices that the
+library's and the kit's cells use equal to the last printed digit between the two at all four
+corners. A device that the kit's models file does not define stops the run. The committed
+libraries are lib/jetboothtile__tt_025C_1v80.lib
 and lib/jetboothtile__ss_100C_1v60.lib. The same run writes each Verilog model with a specify block
 taken from the tt library (build/verilog/CELL.v), which `make lib` copies over cells/CELL.v.
 
@@ -140,21 +147,32 @@ jetboothtile char --corners tt --cell FA_X1 --jobs 4   # one cell at one corner
 | slew | the plain 20% to 80% time, with slew_derate_from_library 1.0 |
 | input waveform | a straight ramp from 0 to 100% in s / 0.6 for an index slew s |
 | index | the kit's seven slews (0.01 to 1.5 ns) by the kit fa_1's seven loads (0.5 to 157 fF) |
-| side state | the slowest legal one of each arc and output edge, found in two passes |
+| side state | the legal ones that can give the largest figure of each arc and output edge, found in two passes |
 | pin capacitance | charge drawn through the pin over the swing, the largest of its side states |
 | internal energy | supply energy of a rise and a fall, less leakage and the load's C V squared, shared equally among the outputs that the input step moves |
 | leakage | one operating point for every legal input state |
 
-The two passes work as follows. Every side state that sensitises an arc is first simulated at two
-table points, the smallest slew and load and the largest. The whole table is then filled for the
-slowest state of each arc and output edge, and for every state within 5% of it at either point. A
-non-unate pin gets one timing group for each sense, as in the kit. At every table point the figures
-come from those filled states as follows.
+The two passes work as follows. Every transient is one ramp of the pin from the operating point of
+its side state, with only the measured output loaded, so it gives one output edge. Every side state
+that sensitises an arc is first screened with a rising and a falling ramp at three table points:
+the smallest slew and load, the centre of the table and the largest. The whole table is then filled
+for the states that each arc and output edge needs. `NEAR_SLOWEST` in jetboothtile/char/characterise.py
+can drop a state that the screen shows apart: with a share set, a state is filled only when its
+delay or energy share lies within that share of the largest at any screen point, or its slew does at
+the smallest or centre point (at the largest load the output stage sets the slew, and every state
+ties there). For FA_X1 and BENC every share that doc/characterisation_study.md tried moved some slew
+entry by more than 1%, so every legal side state is filled. A fill ramp is held for 0.2 ns plus
+twice the longest settling time that the screen measured for the filled states of its edge, scaled
+by the load, so that their energies share one window, and its largest internal time step is a tenth
+of that hold. The simulator runs at reltol 1e-4 and trtol 0.1, because the study found no cheaper
+setting that keeps every table entry within 1%. A non-unate pin gets one timing group for
+each sense, as in the kit. At every table point the figures come from those filled states as
+follows.
 
 | figure | taken from |
 |---|---|
 | delay | the slowest state |
-| slew | the same state as the delay, so a delay and its slew belong to one waveform |
+| slew | the largest over the states, so a near tie in delay between two states cannot make it jump |
 | energy | the largest share over the states, for each sense, and the larger sense under the pin's one `internal_power` group |
 | pin capacitance | the largest charge over every screened state of the pin, at the smallest slew and load |
 
@@ -170,9 +188,14 @@ counts the steps that move more of them more than once. FA_X1's SUM tables from 
 such tables: each merges steps that move SUM alone with steps that move COUT too. Internal power
 groups with a `when` condition for each side state would book every step exactly, and the
 characteriser does not write them yet (a listed miss in tests/test_char.py). An input step that
-moves no output is not booked, as the Liberty has no internal power on input pins. Each transient is a pulse on one pin with only the measured output
-loaded, so one run gives both edges. Runs are grouped into ngspice sessions of 100 to 300 points,
-each with one thread and seed 1, spread over the usable cores (`--jobs` sets the count). The
+moves no output is not booked, as the Liberty has no internal power on input pins.
+
+Each phase's points are grouped into 128 ngspice sessions of about equal estimated cost, whatever
+the number of cores: a fill point costs the time steps that the screen took for its state and
+input direction, times the netlist's count of devices and parasitics. Each session runs with one
+thread and seed 1, the costliest start first, and `--jobs` sets how many run at a time (the usable
+cores by default). Because the grouping depends on counts alone, the Liberty is byte-identical for
+any `--jobs` (tests/test_char_jobs.py compares `--jobs 1` with `--jobs 3` on FA_X1 at tt). The
 command prints each finished session with the points done of the points planned, and stops with a
 one-line error on a missing netlist, an ngspice error, a point that ends early or an output that
 has not settled.
@@ -182,8 +205,8 @@ signoff/cells.toml), and the rebuilt check holds the committed libraries and mod
 that `make test` builds again. The package tests compare one FA_X1 table point with a deck written
 by hand (tests/cases/hand_edge_fa_x1.sp), and its energy share, times the two outputs that share
 it, with the deck's supply energy less C V squared.
-`make kit-point` characterises one arc of the kit's sky130_fd_sc_hd__fa_1, extracted the same way,
-and sets it beside the kit's own tt Liberty.
+`make kit-point` characterises the kit's nearest cells beside the leaf cells (see Benches and
+datasheets).
 
 ## Benches and datasheets
 
@@ -191,8 +214,32 @@ The swing bench (benches/swing.sp, written by `make swing`) walks every logic ce
 ordered pair of its input states and prints the worst high minus low level of its inner nodes and
 of its outputs, which sign-off judges at every corner. benches/README.md describes it.
 
+Each datasheet sets its cell beside the nearest kit cell: FA_X1 beside sky130_fd_sc_hd__fa_1 and
+BENC beside sky130_fd_sc_hd__xor2_1. `make kit-point` characterises both cells of each pair with the
+characteriser's own ngspice sessions at the datasheets' table point, at tt and ss, and writes
+build/kit/kit_point.json. Every side state of every arc is simulated at that point and at the
+smallest slew and load, with the same single ramps as the library's own characterisation. Each arc
+and output edge keeps the delay of its slowest side state and the largest slew over its side states,
+and each pin and output the largest rise plus fall energy share over its side states. The
+leakage (the mean over the legal states) and the input capacitance (at the smallest slew and load)
+are taken as in the Liberty.
+
+Both netlists of a pair must have the same extraction style, and the command stops on a pair whose
+netlists differ. `signoff extract` writes the kit's cells with capacitance only, so the leaf cells
+are extracted once more in that style through signoff/compare.toml, which only `signoff extract`
+reads. `make extract` keeps those netlists in build/extracted_c, and the RC ones that the
+characterisation reads in build/extracted. The datasheets name the style, and show the
+kit's own Liberty figure beside each pair as context only, because another flow characterised it.
+The comparison is reported, not gated.
+
+Sign-off does not simulate the kit cells, so two tests hold how the characteriser treats them.
+tests/test_kit_point.py holds fa_1's CIN to COUT delays and slews at tt within 10% of the kit's
+Liberty (its rise and fall slews, 10.5% and 12.8% over, are listed misses), and tests/test_kit_hand.py holds the energy of each edge
+of that arc within 5% of the supply integral less C V squared of a deck written by hand
+(tests/cases/hand_energy_fa_1.sp).
+
 The datasheets in doc/cells/ are generated from the sign-off reports, the committed Liberty, the
-swing bench and the kit point. After `make test` you can write them again with:
+swing bench and the kit report. After `make test` you can write them again with:
 
 ```
 build/venv/bin/python -m jetboothtile.datasheet

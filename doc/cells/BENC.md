@@ -46,10 +46,10 @@ Worst delay to each output over every arc and both edges, at 0.0531329 ns input 
 | output | tt (ns) | pin and output edge at tt | ss (ns) | sky130_fd_sc_hd__xor2_1 at tt (ns) |
 |---|---|---|---|---|
 | NEG | 0.1416 | B2 fall (positive) | 0.1946 | 0.2271 |
-| X | 0.2963 | B0 fall (positive) | 0.4223 | 0.2271 |
-| X2 | 0.4060 | B0 rise (negative) | 0.5784 | 0.2271 |
-| Z | 0.4701 | B2 fall (positive) | 0.6703 | 0.2271 |
-| ZN | 0.4236 | B2 rise (negative) | 0.5953 | 0.2271 |
+| X | 0.2971 | B0 fall (positive) | 0.4233 | 0.2271 |
+| X2 | 0.4067 | B0 rise (negative) | 0.5794 | 0.2271 |
+| Z | 0.4701 | B2 fall (positive) | 0.6745 | 0.2271 |
+| ZN | 0.4236 | B2 rise (negative) | 0.5995 | 0.2271 |
 
 ## Energy
 
@@ -57,18 +57,18 @@ Rise plus fall internal energy of each related pin and output, from the supplies
 
 | related pin | output | tt | ss |
 |---|---|---|---|
-| B0 | X | 48.40 | 38.43 |
-| B0 | X2 | 49.58 | 39.01 |
-| B0 | Z | 46.82 | 36.87 |
-| B0 | ZN | 46.56 | 36.76 |
-| B1 | X | 67.67 | 53.84 |
-| B1 | X2 | 68.96 | 54.58 |
-| B1 | Z | 59.03 | 46.86 |
-| B1 | ZN | 58.95 | 46.81 |
-| B2 | NEG | 74.18 | 59.98 |
-| B2 | X2 | 46.50 | 36.93 |
-| B2 | Z | 46.40 | 36.87 |
-| B2 | ZN | 46.21 | 36.77 |
+| B0 | X | 48.02 | 38.06 |
+| B0 | X2 | 49.59 | 39.03 |
+| B0 | Z | 47.07 | 37.07 |
+| B0 | ZN | 46.79 | 36.95 |
+| B1 | X | 66.89 | 52.77 |
+| B1 | X2 | 68.63 | 54.20 |
+| B1 | Z | 58.99 | 46.81 |
+| B1 | ZN | 58.89 | 46.75 |
+| B2 | NEG | 74.23 | 60.00 |
+| B2 | X2 | 46.51 | 36.93 |
+| B2 | Z | 46.41 | 36.87 |
+| B2 | ZN | 46.22 | 36.78 |
 
 ## Leakage
 
@@ -104,14 +104,18 @@ The levels are sampled at the end of each 100 ns step, 100 ns after its input ed
 
 ## Against the kit cell
 
-At tt and the same table point. BENC's figures come from runs A and C, sky130_fd_sc_hd__xor2_1's from the kit's own tt Liberty, which another flow characterised on the kit's netlist, so the energy and leakage ratios are a guide, not a measurement on one bench.
+BENC and sky130_fd_sc_hd__xor2_1 are characterised by the same code at the same table point, on capacitance-only netlists from `signoff extract` (run K). `signoff extract` writes the kit's cells without resistance, so BENC is extracted once more in that style for this table, and its figures here differ from the RC figures above. Each delay is the slowest side state of its arc, each energy the largest share over the side states, and the leakage and input capacitance are taken as in the Liberty. The last column is the kit's own Liberty at the same point, which another flow characterised, and is context only.
 
-| figure | BENC | sky130_fd_sc_hd__xor2_1 | ratio |
-|---|---|---|---|
-| area (um2) | 45.04 | 8.758 | 5.14 |
-| worst delay (ns) | 0.4701 | 0.2271 | 2.07 |
-| largest rise plus fall energy of a pin and output (fJ) | 74.18 | 16.91 | 4.39 |
-| mean leakage (nW) | 4.434 | 0.004278 | 1036.61 |
+| figure | corner | BENC | sky130_fd_sc_hd__xor2_1 | ratio | sky130_fd_sc_hd__xor2_1 Liberty |
+|---|---|---|---|---|---|
+| worst delay (ns) | tt | 0.432 (B0 to Z, fall) | 0.248 (A to X, rise) | 1.74 | 0.2271 |
+| largest rise plus fall energy of a pin and output (fJ) | tt | 74.17 (B2 to NEG) | 39.68 (A to X) | 1.87 | 16.91 |
+| mean leakage (nW) | tt | 4.434 | 0.01549 | 286.20 | 0.004278 |
+| largest input capacitance (fF) | tt | 22.91 (B1) | 4.418 (A) | 5.18 | 4.377 |
+| worst delay (ns) | ss | 0.6354 (B0 to Z, fall) | 0.3563 (A to X, rise) | 1.78 | 0.3687 |
+| largest rise plus fall energy of a pin and output (fJ) | ss | 60.02 (B2 to NEG) | 31.8 (A to X) | 1.89 | 14.2 |
+| mean leakage (nW) | ss | 24.35 | 0.0255 | 954.93 | 4.695 |
+| largest input capacitance (fF) | ss | 23.19 (B1) | 4.322 (A) | 5.37 | 4.411 |
 
 The kit has no Booth encoder, so BENC is set beside xor2_1, the gate at the heart of its X output. BENC does more: it makes five outputs, each through a two-finger buffer sized for a partial-product row, so it is larger, slower to X and spends more energy than one exclusive or. The B1 input drives the sources of both pass XNORs as well as gates, which is why its capacitance is the largest. The cell is 18 sites: the two pass XNORs keep a 0.68 um gate pitch so that their four local nets can cross between gate pads on li1, and the rest sits on the template's dense pitches. Its leakage is that of the low-threshold nfet_01v8_lvt used in every cell.
 
@@ -132,7 +136,7 @@ The kit has no Booth encoder, so BENC is set beside xor2_1, the gate at the hear
 
 | run | command | made |
 |---|---|---|
-| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 12:07 UTC on 170409b with uncommitted changes |
-| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 12:09 UTC on 170409b with uncommitted changes |
-| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 e0460a3189a6), lib/jetboothtile__ss_100C_1v60.lib (sha256 dc0f5ad9a6eb) |
-| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 11:55 UTC on 170409b with uncommitted changes |
+| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 14:48 UTC on e20265a with uncommitted changes |
+| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 14:50 UTC on e20265a with uncommitted changes |
+| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 cdf64ee7dad0), lib/jetboothtile__ss_100C_1v60.lib (sha256 0aceeaca16ff) |
+| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 14:47 UTC on e20265a with uncommitted changes |

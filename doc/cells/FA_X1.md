@@ -14,9 +14,9 @@ Input capacitance is the charge drawn through the pin over the swing, the larger
 
 | pin | direction | tt (fF) | ss (fF) |
 |---|---|---|---|
-| A | input | 6.64 | 6.53 |
-| B | input | 6.92 | 6.81 |
-| CIN | input | 5.03 | 4.99 |
+| A | input | 6.65 | 6.54 |
+| B | input | 6.95 | 6.84 |
+| CIN | input | 5.08 | 5.03 |
 | SUM | output | | |
 | COUT | output | | |
 | VGND | supply | | |
@@ -39,8 +39,8 @@ Worst delay to each output over every arc and both edges, at 0.0531329 ns input 
 
 | output | tt (ns) | pin and output edge at tt | ss (ns) | sky130_fd_sc_hd__fa_1 at tt (ns) |
 |---|---|---|---|---|
-| SUM | 0.3452 | B rise (negative) | 0.4972 | 0.5757 |
-| COUT | 0.2508 | B fall (positive) | 0.3614 | 0.4601 |
+| SUM | 0.3595 | B rise (negative) | 0.5187 | 0.5757 |
+| COUT | 0.2528 | B fall (positive) | 0.3639 | 0.4601 |
 
 ## Energy
 
@@ -48,12 +48,12 @@ Rise plus fall internal energy of each related pin and output, from the supplies
 
 | related pin | output | tt | ss |
 |---|---|---|---|
-| A | COUT | 24.93 | 20.06 |
-| A | SUM | 43.19 | 34.39 |
-| B | COUT | 25.59 | 20.67 |
-| B | SUM | 42.85 | 34.22 |
-| CIN | COUT | 23.57 | 18.98 |
-| CIN | SUM | 38.41 | 30.71 |
+| A | COUT | 24.82 | 19.92 |
+| A | SUM | 43.19 | 34.30 |
+| B | COUT | 25.48 | 20.54 |
+| B | SUM | 42.64 | 33.93 |
+| CIN | COUT | 23.50 | 18.86 |
+| CIN | SUM | 38.47 | 30.55 |
 
 ## Leakage
 
@@ -78,29 +78,33 @@ High level minus low level of every node that the swing bench probes, in % of VD
 FA_X1 has no reduced-swing node, so its inner nodes are those that drive a gate.
 The levels are sampled at the end of each 100 ns step, 100 ns after its input edge starts.
 
-## The kit's full adder characterised here
+## The kit's fa_1 against its own Liberty
 
-sky130_fd_sc_hd__fa_1, extracted by `signoff extract` and characterised by the same code, from CIN to COUT (positive_unate) at tt, beside the kit's own Liberty and FA_X1 at the same point (run K and run C).
+sky130_fd_sc_hd__fa_1, extracted by `signoff extract` and characterised by the same code, from CIN to COUT (positive_unate) at tt, beside the kit's own Liberty and FA_X1 at the same point, both on capacitance-only netlists (run K).
 
 | table | slew (ns) | load (fF) | fa_1 here (ns) | fa_1 kit Liberty (ns) | difference | FA_X1 (ns) |
 |---|---|---|---|---|---|---|
-| cell_rise | 0.05313 | 8.85 | 0.2125 | 0.2000 | +6.2% | 0.1875 |
-| cell_fall | 0.05313 | 8.85 | 0.4360 | 0.4055 | +7.5% | 0.2201 |
-| rise_transition | 0.05313 | 8.85 | 0.1173 | 0.1064 | +10.2% (over 10%, a listed miss) | 0.1308 |
-| fall_transition | 0.05313 | 8.85 | 0.1098 | 0.1029 | +6.7% | 0.0980 |
+| cell_rise | 0.05313 | 8.85 | 0.2127 | 0.2000 | +6.4% | 0.1719 |
+| cell_fall | 0.05313 | 8.85 | 0.4362 | 0.4055 | +7.6% | 0.2078 |
+| rise_transition | 0.05313 | 8.85 | 0.1175 | 0.1064 | +10.5% (over 10%, a listed miss) | 0.1171 |
+| fall_transition | 0.05313 | 8.85 | 0.1160 | 0.1029 | +12.8% (over 10%, a listed miss) | 0.0907 |
 
 ## Against the kit cell
 
-At tt and the same table point. FA_X1's figures come from runs A and C, sky130_fd_sc_hd__fa_1's from the kit's own tt Liberty, which another flow characterised on the kit's netlist, so the energy and leakage ratios are a guide, not a measurement on one bench.
+FA_X1 and sky130_fd_sc_hd__fa_1 are characterised by the same code at the same table point, on capacitance-only netlists from `signoff extract` (run K). `signoff extract` writes the kit's cells without resistance, so FA_X1 is extracted once more in that style for this table, and its figures here differ from the RC figures above. Each delay is the slowest side state of its arc, each energy the largest share over the side states, and the leakage and input capacitance are taken as in the Liberty. The last column is the kit's own Liberty at the same point, which another flow characterised, and is context only.
 
-| figure | FA_X1 | sky130_fd_sc_hd__fa_1 | ratio |
-|---|---|---|---|
-| area (um2) | 25.02 | 20.02 | 1.25 |
-| worst delay (ns) | 0.3452 | 0.5757 | 0.60 |
-| largest rise plus fall energy of a pin and output (fJ) | 43.19 | 25.95 | 1.66 |
-| mean leakage (nW) | 0.6754 | 0.007299 | 92.53 |
+| figure | corner | FA_X1 | sky130_fd_sc_hd__fa_1 | ratio | sky130_fd_sc_hd__fa_1 Liberty |
+|---|---|---|---|---|---|
+| worst delay (ns) | tt | 0.3307 (B to SUM, rise) | 0.6516 (A to SUM, rise) | 0.51 | 0.5757 |
+| largest rise plus fall energy of a pin and output (fJ) | tt | 43.59 (A to SUM) | 43.83 (A to SUM) | 0.99 | 25.95 |
+| mean leakage (nW) | tt | 0.6754 | 0.037 | 18.26 | 0.007299 |
+| largest input capacitance (fF) | tt | 6.948 (B) | 7.567 (A) | 0.92 | 6.729 |
+| worst delay (ns) | ss | 0.4874 (B to SUM, rise) | 1.117 (A to SUM, rise) | 0.44 | 1.196 |
+| largest rise plus fall energy of a pin and output (fJ) | ss | 34.68 (A to SUM) | 34.43 (A to SUM) | 1.01 | 16.1 |
+| mean leakage (nW) | ss | 4.624 | 0.03913 | 118.18 | 9.699 |
+| largest input capacitance (fF) | ss | 6.839 (B) | 7.392 (A) | 0.93 | 6.499 |
 
-FA_X1 is 10 sites on the dense template, 1.25 times fa_1's area in a double-height cell. Both halves share six gate columns through joins across the VPWR rail, so every gate pitch is the contacted 0.48 um, and the outputs sit 0.34 um from their inverter's gate pad so that they cross the pad rows on li1. Its pfets are 0.72 um wide against fa_1's 0.42 um, which makes it faster and puts more gate charge on every input, and its extracted netlist holds 6.10 um2 of source and drain against fa_1's 4.66 um2. Both add to the switched charge, so its largest energy of a pin and output is above the figure in the kit's Liberty, which another flow characterised. Every nfet is the low-threshold nfet_01v8_lvt, which the library uses in every cell so that a node pulled up through an nfet keeps half the supply at the slow corners, and its off current sets the leakage.
+FA_X1 is 10 sites on the dense template, 1.25 times fa_1's area in a double-height cell. Both halves share six gate columns through joins across the VPWR rail, so every gate pitch is the contacted 0.48 um, and the outputs sit 0.34 um from their inverter's gate pad so that they cross the pad rows on li1. Its pfets are 0.72 um wide against fa_1's 0.42 um, which makes it faster, and its extracted netlist holds 6.10 um2 of source and drain against fa_1's 4.66 um2. Characterised by the same code on capacitance-only netlists of both (run K), its largest rise plus fall energy of a pin and output at tt is 43.59 fJ against 43.83 fJ for fa_1, a ratio of 0.99, while fa_1's own Liberty, which another flow characterised, gives 25.95 fJ. Every nfet is the low-threshold nfet_01v8_lvt, which the library uses in every cell so that a node pulled up through an nfet keeps half the supply at the slow corners, and its off current sets the leakage.
 
 ## Sign-off
 
@@ -119,7 +123,7 @@ FA_X1 is 10 sites on the dense template, 1.25 times fa_1's area in a double-heig
 
 | run | command | made |
 |---|---|---|
-| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 12:07 UTC on 170409b with uncommitted changes |
-| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 12:09 UTC on 170409b with uncommitted changes |
-| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 e0460a3189a6), lib/jetboothtile__ss_100C_1v60.lib (sha256 dc0f5ad9a6eb) |
-| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 11:55 UTC on 170409b with uncommitted changes |
+| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 14:48 UTC on e20265a with uncommitted changes |
+| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 14:50 UTC on e20265a with uncommitted changes |
+| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 cdf64ee7dad0), lib/jetboothtile__ss_100C_1v60.lib (sha256 0aceeaca16ff) |
+| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 14:47 UTC on e20265a with uncommitted changes |
