@@ -310,8 +310,11 @@ follows.
        before more cells are added: model subset, a tolerance chosen by a study, one ramp a fill
        point with its hold and largest time step from the screen, side states dropped where the
        screen shows them apart, and sessions formed by estimated cost.
-     - doc/ci_budget.md, with its measured CPU minutes on 8 cores and under ``taskset -c 0,1``;
-       doc/characterisation_study.md; tests/test_char_jobs.py.
+     - Not met. doc/ci_budget.md measures ``make char`` at 51.3 CPU minutes against 49.5 on
+       170409b, because doc/characterisation_study.md found no cheaper tolerance and no side-state
+       rule that keeps every table entry within 1%; ``budget:characterise`` and
+       ``budget:leaf-library`` stand in signoff/pending. tests/test_char_jobs.py holds the Liberty
+       byte-identical for one and three jobs.
    * - C3
      - A kind-models configuration of kit cells also checks points between the kit's coarse grid
        points, where inv_4's cell_fall lies about 23% off a quadratic through its neighbours.

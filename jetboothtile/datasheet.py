@@ -76,14 +76,18 @@ def modified(path):
     return moment.strftime("%Y-%m-%d %H:%M UTC")
 
 
-def read_report(path):
+def read_json(path, hint=""):
     try:
         with open(path) as handle:
-            report = json.load(handle)
+            return json.load(handle)
     except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+        raise DatasheetError(f"cannot read {path}: {error.strerror}{hint}")
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path} is not JSON: {error}")
+
+
+def read_report(path):
+    report = read_json(path)
     for key in ("verdict", "figures", "checks"):
         if key not in report:
             raise DatasheetError(f"{path} has no {key}")
@@ -92,13 +96,7 @@ def read_report(path):
 
 def read_kit_report(path):
     """The report of `jetboothtile kit-point`, refused where a pair's netlists differ in style."""
-    try:
-        with open(path) as handle:
-            report = json.load(handle)
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}; run `make kit-point`")
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path} is not JSON: {error}")
+    report = read_json(path, "; run `make kit-point`")
     try:
         pairs, rows = report["pairs"], report["kit_point"]["rows"]
         if not pairs or not rows:

@@ -589,11 +589,9 @@ def test_merge_joins_the_two_edges_of_a_point():
 
 # one measured pulse
 
-PULSE = spice.Pulse("A", "Y", (), 60 * PS, 5e-15, settle=1e-9)
 LEAK_LOW, LEAK_HIGH, WELL = 1e-6, 3e-6, 1e-9
 FALL_PEAK, RISE_PEAK = 100e-6, 200e-6
 PIN_RISE_PEAK, PIN_FALL_PEAK = 20e-6, 16e-6
-SETTLED_OUTPUT = [(0.0, VDD), (200 * PS, VDD), (400 * PS, 0.0), (1300 * PS, 0.0), (1600 * PS, VDD)]
 
 
 def piecewise(points, moment):
@@ -609,93 +607,6 @@ def piecewise(points, moment):
 def triangle(start, stop, peak):
     return [(0.0, 0.0), (start, 0.0), ((start + stop) / 2, peak), (stop, 0.0)]
 
-
-def write_pulse_file(path, output, end=None, pin_peaks=(PIN_RISE_PEAK, PIN_FALL_PEAK)):
-    """An inverting cell's pulse in wrdata form, every column piecewise linear."""
-    job = PULSE
-    start, rise_end = spice.START, spice.START + job.ramp
-    second, fall_end = job.second, job.second + job.ramp
-    end = job.stop if end is None else end
-    pin = [(0.0, 0.0), (start, 0.0), (rise_end, VDD), (second, VDD), (fall_end, 0.0)]
-    leakage = [(0.0, LEAK_LOW), (start, LEAK_LOW), (rise_end, LEAK_HIGH), (second, LEAK_HIGH), (fall_end, LEAK_LOW)]
-    columns = {
-        "v(a)": [(1, pin)],
-        "v(y)": [(1, output)],
-        "i(va)": [(-1, triangle(start, rise_end, pin_peaks[0])), (1, triangle(second, fall_end, pin_peaks[1]))],
-        "i(vvpwr)": [(-1, leakage), (-1, triangle(200 * PS, 400 * PS, FALL_PEAK)),
-                     (-1, triangle(1300 * PS, 1600 * PS, RISE_PEAK))],
-        "i(vvpb)": [(-1, [(0.0, WELL)])],
-    }
-    moments = {end}
-    for parts in columns.values():
-        for _, points in parts:
-            moments |= {moment for moment, _ in points if moment <= end}
-    moments = sorted(moments)
-    moments = sorted(set(moments) | {(left + right) / 2 for left, right in zip(moments, moments[1:])})
-    lines = [" ".join(["time"] + list(columns))]
-    for moment in moments:
-        values = [sum(sign * piecewise(points, moment) for sign, points in parts) for parts in columns.values()]
-        lines.append(" ".join(repr(value) for value in [moment] + values))
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_pulse_gives_both_delays_and_slews(tmp_path):
-    result = characterise.measure_pulse(write_pulse_file(tmp_path / "point0000.txt", SETTLED_OUTPUT), PULSE, VDD)
-    assert result.edges["fall"].delay == pytest.approx(200 * PS, rel=1e-9)
-    assert result.edges["rise"].delay == pytest.approx(250 * PS, rel=1e-9)
-    assert result.edges["fall"].slew == pytest.approx(120 * PS, rel=1e-9)
-    assert result.edges["rise"].slew == pytest.approx(180 * PS, rel=1e-9)
-    assert result.edges["fall"].settle == pytest.approx(296 * PS, rel=1e-9)
-    assert result.edges["rise"].settle == pytest.approx(394 * PS, rel=1e-9)
-
-
-def test_pulse_energy_takes_the_load_off_the_rising_output_only(tmp_path):
-    result = characterise.measure_pulse(write_pulse_file(tmp_path / "point0000.txt", SETTLED_OUTPUT), PULSE, VDD)
-    fall = VDD * 0.5 * FALL_PEAK * 200 * PS
-    rise = VDD * 0.5 * RISE_PEAK * 300 * PS - PULSE.load * VDD ** 2
-    assert result.energy["fall"] == pytest.approx(fall, rel=1e-9)
-    assert result.energy["rise"] == pytest.approx(rise, rel=1e-9)
-
-
-def test_pulse_gives_the_pin_charge_of_each_ramp(tmp_path):
-    result = characterise.measure_pulse(write_pulse_file(tmp_path / "point0000.txt", SETTLED_OUTPUT), PULSE, VDD)
-    assert result.charge["rise"] == pytest.approx(0.5 * PIN_RISE_PEAK * PULSE.ramp, rel=1e-9)
-    assert result.charge["fall"] == pytest.approx(0.5 * PIN_FALL_PEAK * PULSE.ramp, rel=1e-9)
-
-
-def test_pulse_energy_of_a_follower_takes_the_load_off_its_first_window(tmp_path):
-    output = [(0.0, 0.0), (200 * PS, 0.0), (400 * PS, VDD), (1300 * PS, VDD), (1600 * PS, 0.0)]
-    result = characterise.measure_pulse(write_pulse_file(tmp_path / "point0000.txt", output), PULSE, VDD)
-    rise = VDD * 0.5 * FALL_PEAK * 200 * PS - PULSE.load * VDD ** 2
-    fall = VDD * 0.5 * RISE_PEAK * 300 * PS
-    assert result.energy["rise"] == pytest.approx(rise, rel=1e-9)
-    assert result.energy["fall"] == pytest.approx(fall, rel=1e-9)
-    assert result.edges["rise"].delay == pytest.approx(200 * PS, rel=1e-9)
-    assert result.edges["fall"].delay == pytest.approx(250 * PS, rel=1e-9)
-
-
-def test_pulse_unsettled_before_the_second_ramp_fails(tmp_path):
-    output = [(0.0, VDD), (200 * PS, VDD), (1300 * PS, 0.0), (1400 * PS, 0.0), (1700 * PS, VDD)]
-    with pytest.raises(MeasurementError, match="has not settled"):
-        characterise.measure_pulse(write_pulse_file(tmp_path / "point0000.txt", output), PULSE, VDD)
-
-
-def test_pulse_file_ending_early_fails(tmp_path):
-    path = write_pulse_file(tmp_path / "point0000.txt", SETTLED_OUTPUT, end=PULSE.stop - 100 * PS)
-    with pytest.raises(MeasurementError, match="ends at"):
-        characterise.measure_pulse(path, PULSE, VDD)
-
-
-def test_pulse_file_without_supply_current_fails(tmp_path):
-    path = write_pulse_file(tmp_path / "point0000.txt", SETTLED_OUTPUT)
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
-    with pytest.raises(MeasurementError, match="no column i\\(vvpb\\)"):
-        characterise.measure_pulse(path, PULSE, VDD)
-
-
-# session decks
 
 # one measured step
 
@@ -791,8 +702,8 @@ def test_step_keys_of_the_two_directions_differ():
 
 DECK_PORTS = ["A", "B", "C", "S", "VGND", "VNB", "VPB", "VPWR"]
 DECK_JOBS = [
-    spice.Pulse("A", "S", state(B=0), 60 * PS, 2e-15, settle=1e-9),
-    spice.Pulse("B", "C", state(A=1), 100 * PS, 8e-15),
+    spice.Step("A", "S", state(B=0), 60 * PS, 2e-15, True, 1e-9),
+    spice.Step("B", "C", state(A=1), 100 * PS, 8e-15, True, 2e-9),
     spice.Leakage(state(A=1, B=0)),
 ]
 
@@ -847,17 +758,17 @@ def test_deck_alters_every_input_at_every_point(tmp_path):
         assert set(altered_sources(point)) == {"a", "b"}
 
 
-def test_deck_pulses_the_pin_and_holds_the_side_state(tmp_path):
+def test_deck_ramps_the_pin_and_holds_the_side_state(tmp_path):
     _, points, _ = deck_points(tmp_path)
     job = DECK_JOBS[0]
     sources = altered_sources(points[0])
     times = [time for time, _ in sources["a"]]
-    assert [level for _, level in sources["a"]] == [0.0, 0.0, VDD, VDD, 0.0, 0.0]
-    assert times == pytest.approx([0.0, spice.START, spice.START + job.ramp, job.second, job.second + job.ramp,
-                                   job.stop], rel=1e-8)
+    assert [level for _, level in sources["a"]] == [0.0, 0.0, VDD, VDD]
+    assert times == pytest.approx([0.0, spice.START, spice.START + job.ramp, job.stop], rel=1e-8)
     assert [level for _, level in sources["b"]] == [0.0, 0.0]
     assert [level for _, level in altered_sources(points[1])["a"]] == [VDD, VDD]
-    assert f"tran {spice.number(spice.LONGEST_STEP)} {spice.number(job.stop)}" in points[0]
+    longest = spice.number(job.longest)
+    assert f"tran {longest} {spice.number(job.stop)} 0 {longest}" in points[0]
 
 
 def test_deck_loads_only_the_measured_output(tmp_path):
@@ -1457,19 +1368,27 @@ def test_pin_capacitance_without_a_pulse_fails():
 
 # the sign of the pin charge
 
-@pytest.mark.parametrize("rise_peak, fall_peak", [(-1e-9, PIN_FALL_PEAK), (PIN_RISE_PEAK, -1e-9),
-                                                   (-PIN_RISE_PEAK, -PIN_FALL_PEAK), (0.0, PIN_FALL_PEAK)])
-def test_pulse_with_a_reversed_or_no_pin_current_fails(tmp_path, rise_peak, fall_peak):
-    path = write_pulse_file(tmp_path / "point0000.txt", SETTLED_OUTPUT, pin_peaks=(rise_peak, fall_peak))
+@pytest.mark.parametrize("job, output, peak", [(STEP_UP, FALLING_OUTPUT, 0.0), (STEP_DOWN, RISING_OUTPUT, 0.0)])
+def test_step_with_no_pin_current_fails(tmp_path, job, output, peak):
+    path, _ = write_step_file(tmp_path / "point0000.txt", job, output, FALL_PEAK, peak)
     with pytest.raises(MeasurementError, match="must draw a positive charge"):
-        characterise.measure_pulse(path, PULSE, VDD)
+        characterise.measure_step(path, job, VDD)
 
 
-def test_pulse_with_a_small_pin_charge_passes(tmp_path):
-    path = write_pulse_file(tmp_path / "point0000.txt", SETTLED_OUTPUT, pin_peaks=(1e-9, 1e-9))
-    result = characterise.measure_pulse(path, PULSE, VDD)
-    assert result.charge["rise"] == pytest.approx(0.5 * 1e-9 * PULSE.ramp, rel=1e-9)
-    assert result.charge["fall"] == pytest.approx(0.5 * 1e-9 * PULSE.ramp, rel=1e-9)
+@pytest.mark.parametrize("job, output", [(STEP_UP, FALLING_OUTPUT), (STEP_DOWN, RISING_OUTPUT)])
+def test_step_with_a_small_pin_charge_passes(tmp_path, job, output):
+    path, _ = write_step_file(tmp_path / "point0000.txt", job, output, FALL_PEAK, 1e-9)
+    result = characterise.measure_step(path, job, VDD)
+    ramp = "rise" if job.rising else "fall"
+    assert result.charge[ramp] == pytest.approx(0.5 * 1e-9 * job.ramp, rel=1e-9)
+
+
+def test_step_file_without_supply_current_fails(tmp_path):
+    path, _ = write_step_file(tmp_path / "point0000.txt", STEP_UP, FALLING_OUTPUT, FALL_PEAK, PIN_RISE_PEAK)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match="no column i\\(vvpb\\)"):
+        characterise.measure_step(path, STEP_UP, VDD)
 
 
 # energy over the senses of one pin

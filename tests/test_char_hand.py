@@ -1,13 +1,8 @@
 """Characterised tables against a hand-written ngspice deck"""
 
-import os
-import re
-import shutil
-import subprocess
-
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_hand_deck
 from jetboothtile.cells import fa_x1
 from jetboothtile.char import characterise, liberty
 from jetboothtile.char.logic import CellLogic
@@ -28,30 +23,9 @@ ENERGY_SHARE = 0.10
 
 def hand_measurements(folder):
     """Run the hand deck once and return its measures by name."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    models = os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    assert os.path.isfile(models), f"no combined models at {models}"
-    assert NETLIST.is_file(), f"{NETLIST} is missing: run `make extract`"
-    text = DECK.read_text().replace("MODELS", models).replace("NETLIST", str(NETLIST))
-    deck = folder / "hand.sp"
-    deck.write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    print(f"running the hand deck in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    found = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
     names = [f"{edge}_{figure}_{state}" for edge in ("rise", "fall") for figure in ("delay", "slew")
              for state in ("low", "high")] + ["charge_low", "charge_high"]
-    missing = [name for name in names if name not in found]
-    assert not missing, f"the hand deck printed no {', '.join(missing)}"
-    return found
+    return run_hand_deck(DECK, NETLIST, folder, names)
 
 
 @pytest.fixture(scope="module")

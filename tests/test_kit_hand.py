@@ -1,14 +1,10 @@
 """A kit cell's energy against a hand-written ngspice deck"""
 
 import json
-import os
-import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_hand_deck
 from jetboothtile.char import characterise, corners, kit, liberty
 from jetboothtile.char.logic import CellLogic
 
@@ -31,29 +27,9 @@ def close(figure, hand, share):
 
 def hand_measurements(folder, netlist):
     """Run the hand deck once on the netlist and return its measures by name."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    models = os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    assert os.path.isfile(models), f"no combined models at {models}"
-    assert netlist.is_file(), f"{netlist} is missing: run `make extract`"
-    deck = folder / "hand.sp"
-    deck.write_text(DECK.read_text().replace("MODELS", models).replace("NETLIST", str(netlist)))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    print(f"running the hand deck in {folder}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=300,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    found = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
     names = [f"{edge}_{figure}_{state}" for edge in ("rise", "fall") for figure in ("delay", "charge")
              for state in ("low", "high")]
-    missing = [name for name in names if name not in found]
-    assert not missing, f"the hand deck printed no {', '.join(missing)}"
-    return found
+    return run_hand_deck(DECK, netlist, folder, names)
 
 
 @pytest.fixture(scope="module")

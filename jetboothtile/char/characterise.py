@@ -1,6 +1,5 @@
 """Two-pass characterisation of the leaf cells"""
 
-import math
 import os
 import shutil
 import threading
@@ -35,7 +34,7 @@ PF = 1e-12
 
 @dataclass
 class PulseResult:
-    """Output edges of one pulse or step, their energies, the pin's charges and the simulator's effort.
+    """Output edges of one or two ramps, their energies, the pin's charges and the simulator's effort.
 
     inputs maps each output edge to whether the input rose for it, and steps each input direction
     to the time points that its window took.
@@ -64,52 +63,6 @@ class CellResult:
     chosen: dict = field(default_factory=dict)
     shares: dict = field(default_factory=dict)
     data: dict = field(default_factory=dict)
-
-
-def measure_pulse(path, job, vdd):
-    """Delay, slew, internal energy and pin charge of both halves of one pulse."""
-    pin, output = f"v({job.pin.lower()})", f"v({job.output.lower()})"
-    source = f"i(v{job.pin.lower()})"
-    currents = [f"i(v{port.lower()})" for port in spice.POWERED]
-    waveform = measure.read_wrdata(path, [pin, output, source] + currents)
-    time_points = waveform.time
-    if time_points[-1] < job.stop * (1 - 1e-6):
-        raise MeasurementError(f"{path}: ends at {time_points[-1]:.4g} s, before {job.stop:.4g} s")
-    pin_values, output_values = waveform.column(pin), waveform.column(output)
-    current = measure.supply_current(waveform, [f"v{port.lower()}" for port in spice.POWERED])
-    pin_current = waveform.column(source)
-
-    # leakage just before each ramp
-    leak_low = current[0]
-    leak_high = measure.value_at(time_points, current, job.second)
-    start_level = measure.value_at(time_points, output_values, 0.0)
-    output_first_rising = start_level < 0.5 * vdd
-
-    edges, energy, charge, inputs, steps = {}, {}, {}, {}, {}
-    # wrdata rounds the last time point, so the run's own end closes the second window
-    windows = ((True, spice.START, job.second, leak_low, leak_high),
-               (False, job.second, time_points[-1], leak_high, leak_low))
-    for input_rising, start, stop, before, after in windows:
-        output_rising = output_first_rising if input_rising else not output_first_rising
-        result = measure.edge(time_points, pin_values, output_values, vdd, input_rising, output_rising, start, stop)
-        name = "rise" if output_rising else "fall"
-        edges[name] = result
-        inputs[name] = input_rising
-        steps[input_rising] = sum(1 for moment in time_points if start <= moment <= stop)
-        switch = start + job.ramp / 2
-        load_energy = job.load * vdd * vdd if output_rising else 0.0
-        energy[name] = measure.internal_energy(time_points, current, vdd, start, stop, before, after, switch,
-                                               load_energy)
-
-        # a rising ramp charges the pin and a falling one discharges it
-        delivered = measure.pin_charge(time_points, pin_current, 0.0 if input_rising else start, stop)
-        drawn = delivered if input_rising else -delivered
-        ramp = "rise" if input_rising else "fall"
-        if not drawn > 0:
-            raise MeasurementError(f"{path}: the {ramp} ramp of {job.pin} draws {drawn:.4g} C, where a pin must "
-                                   "draw a positive charge")
-        charge[ramp] = drawn
-    return PulseResult(edges, energy, charge, inputs, steps)
 
 
 def measure_step(path, job, vdd):
@@ -235,11 +188,10 @@ def run_phase(label, groups, work, workers):
         leakage = spice.run_session(folder, deck, len(chunk))
         results = {}
         for index, job in enumerate(chunk):
-            if isinstance(job, (spice.Pulse, spice.Step)):
+            if isinstance(job, spice.Step):
                 path = spice.data_path(folder, index)
-                measured = measure_pulse if isinstance(job, spice.Pulse) else measure_step
                 try:
-                    results[job.key] = measured(path, job, group["corner"].vdd)
+                    results[job.key] = measure_step(path, job, group["corner"].vdd)
                 except MeasurementError as error:
                     raise MeasurementError(f"{key[0]} at {key[1]}, {job.pin} to {job.output}: {error}")
             else:

@@ -5,7 +5,7 @@ import re
 import shutil
 import subprocess
 import threading
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .measure import MeasurementError
 
@@ -18,11 +18,10 @@ START = 50e-12
 # a session that runs longer than this many seconds for each point has hung
 SECONDS_PER_POINT = 60
 
-# A tight truncation tolerance, not a short largest step, resolves a fast output edge: with it a
-# 200 ps largest step measured delays and slews within 1.5% of a 1 ps fixed step.
+# A tight truncation tolerance, not a short largest step, resolves a fast output edge. The
+# characterisation study found no looser setting that keeps every table entry within 1% of this one.
 RELTOL = 1e-4
 TRTOL = 0.1
-LONGEST_STEP = 200e-12
 
 # share of the hold that a step's largest internal time step may take
 STEP_SHARE = 0.1
@@ -45,42 +44,6 @@ OPTIONS = options()
 
 class SimulationError(RuntimeError):
     """An ngspice session that failed or left a point without its output."""
-
-
-@dataclass(frozen=True)
-class Pulse:
-    """One transient: the pin steps away from its side state and back, with the output loaded."""
-
-    pin: str
-    output: str
-    state: tuple
-    slew: float
-    load: float
-    settle: float = field(default=None, compare=False)
-
-    @property
-    def key(self):
-        return (self.pin, self.output, self.state, self.slew, self.load)
-
-    @property
-    def ramp(self):
-        return self.slew / 0.6
-
-    @property
-    def hold(self):
-        """Time after the ramp for the output to settle: the given one, else a generous bound."""
-        if self.settle is not None:
-            return self.settle
-        return 2e-9 + 40e-9 * self.load / 1e-12
-
-    @property
-    def second(self):
-        """Start of the return ramp."""
-        return START + self.ramp + self.hold
-
-    @property
-    def stop(self):
-        return self.second + self.ramp + self.hold
 
 
 @dataclass(frozen=True)
@@ -177,24 +140,7 @@ def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs
 
     for index, job in enumerate(jobs):
         state = dict(job.state)
-        if isinstance(job, Pulse):
-            for pin in inputs:
-                if pin == job.pin:
-                    low, high = 0.0, vdd
-                    points = [(0, low), (START, low), (START + job.ramp, high), (job.second, high),
-                              (job.second + job.ramp, low), (job.stop, low)]
-                else:
-                    level = vdd * state[pin]
-                    points = [(0, level), (job.stop, level)]
-                lines.append(f"alter @v{pin.lower()}[pwl] = {pwl(points)}")
-            for output in outputs:
-                load = job.load if output == job.output else 1e-18
-                lines.append(f"alter c{output.lower()} = {number(load)}")
-            lines.append(f"tran {number(LONGEST_STEP)} {number(job.stop)}")
-            columns = [f"v({job.pin.lower()})", f"v({job.output.lower()})", f"i(v{job.pin.lower()})"]
-            columns += [f"i(v{port.lower()})" for port in POWERED]
-            lines.append(f"wrdata point{index:04d}.txt " + " ".join(columns))
-        elif isinstance(job, Step):
+        if isinstance(job, Step):
             low, high = (0.0, vdd) if job.rising else (vdd, 0.0)
             for pin in inputs:
                 if pin == job.pin:

@@ -1,49 +1,68 @@
 # CI budget
 
-CI must end within 60 minutes on the 8-core machine, and within 120 minutes on a machine with only
-2 cores. `.ci/run` installs the Debian packages and then runs `make` and `make test` as a new user
-would, printing the elapsed time of each step, and `make test` prints the time of each of its own.
+CI must end within 60 minutes on the machine that runs it, which has 8 cores now and may have only
+2 later. The budget is kept in CPU minutes, which do not depend on the core count. `.ci/run`
+installs the Debian packages and then runs `make` and `make test` as a new user would, printing the
+elapsed time of each step, and `make test` prints the time of each of its own.
 
-The table keeps the measured minutes of the steps that exist so far. The 8-core column is one run
-of `.ci/run` on a clean clone of commit 4479d4d (the cells on the dense template) with an empty HOME
-and the shared files beside it (863 s in all). The 2-core column holds `make char` under
-`taskset -c 0,1` on a clean clone of commit 3401c27, before the cells were redrawn, and, for the
-steps that did not change since, the run of `.ci/run` under `taskset -c 0,1` on a clean clone of
-commit c3b185a. Nothing was measured on 2 cores after the redraw.
+## Measured
 
-| step | planned, 8 cores | measured, 8 cores | measured, 2 cores |
-|---|---|---|---|
-| Debian packages | | 0.1 | 0.1 (c3b185a) |
-| `make`: Python environment (venv, pip install) and draw cells | 3 (with extraction) | 0.3 | 0.3 (c3b185a) |
-| `signoff extract` of the cells and of the kit's fa_1 | within the 3 above | 0.1 | 0.1 (3401c27) |
-| characterise FA_X1 and BENC at tt and ss (`make char`) | 8 | 9.6 | 30.3 (3401c27) |
-| kit point: one arc of fa_1 (`make kit-point`) | not planned | 0.6 | not measured |
-| pytest | 2 (with the Icarus checks) | 0.6 | 0.1 (c3b185a, before the characteriser's tests) |
-| signoff cells.toml, with its 2 fault copies | 15 | 1.0 | 2.5 (c3b185a) |
-| signoff corners.toml, with its 2 fault copies | not planned | 2.2 | 5.7 (c3b185a) |
-| whole run | 60 | 14.4 | not measured |
+Both columns are one run of `.ci/run` on a clean clone of commit 61524f4 with an empty HOME and the
+shared files beside it, timed with `/usr/bin/time -v`: on all 8 cores, and under `taskset -c 0,1`.
 
-The characterisation is the longest step and is over its planned 8 minutes, so it stands in
-signoff/pending as `budget:characterise`. It ran 4,512 transients in its fill pass and 224 points
-(with the leakage operating points) in its screen, in 16 and 4 ngspice sessions, and BENC's
-sessions took most of the time. The plan's per-step figure assumed about 7,200 transients a corner for the whole
-leaf library at a shorter time each, so the minutes grow with every cell that is added. On 2 cores
-the same step took 30.3 minutes (1,816 s) on 3401c27, 2.8 times its 8-core time there. Adding it to
-the 2-core figures of c3b185a, and allowing about 5 minutes for the kit point, the hand decks and the
-arcs check, gives an estimate of about 45 minutes for the whole run on 2 cores, inside the 120-minute
-limit. That sum is an estimate; the whole run was not measured there.
-
-Sign-off runs on the RC extraction of each cell, and its arcs check simulates one point of every
-delay and slew table again. The corner configuration repeats every check of cells.toml at four
-corners, so its logic check costs twice as much. It judges the Liberty of tt and ss only, because
-the cold corners are not characterised in CI (`release:lib-cold-corners`).
-
-These steps of the plan are not built yet, and have no measurement:
-
-| step | planned minutes on 8 cores | pending row |
+| step | 8 cores (min) | 2 cores (min) |
 |---|---|---|
-| routed block | 4 | `release:routed-block` |
-| macros, their extraction and characterisation | measured first | `release:BOOTH4X4`, `release:BOOTH8X8` |
-| kit reference | 5 | `release:kitref` |
-| exhaustive and chain checks in Icarus | within the 2 of pytest | `release:bench-exhaustive` |
-| signoff booth.toml, with its fault copies | measured first | `release:booth.toml` |
+| Debian packages | 0.1 | TWO_DEBIAN |
+| `make`: Python environment and draw cells | 0.3 | TWO_MAKE |
+| `signoff extract` of the cells (RC and capacitance only) and of fa_1 and xor2_1 | 0.1 | TWO_EXTRACT |
+| characterise FA_X1 and BENC at tt and ss (`make char`) | 6.4 | TWO_CHAR |
+| kit cells beside the leaf cells (`make kit-point`) | 0.3 | TWO_KIT |
+| pytest | 7.6 | TWO_PYTEST |
+| signoff cells.toml, with its 2 fault copies | 1.0 | TWO_CELLS |
+| signoff corners.toml, with its 2 fault copies | 1.8 | TWO_CORNERS |
+| whole run | 17.6 | TWO_WHOLE |
+| whole run, CPU minutes | 76.2 | TWO_CPU |
+
+pytest holds tests/test_char_jobs.py, which characterises FA_X1 at tt twice at once (`--jobs 1` and
+`--jobs 3`) and takes about 6 of its minutes and about 12 CPU minutes.
+
+## The characterisation
+
+`make char` was also timed on its own, after `make extract`, with the same command on a clean clone
+of each commit on 8 cores.
+
+| commit | CPU minutes | wall minutes | core use |
+|---|---|---|---|
+| 170409b (before this change) | 49.5 | 8.5 | 585% |
+| 61524f4 | 51.3 | 6.7 | 766% |
+
+Its cost did not fall. The model subset saves about 10 CPU seconds a session. Sessions formed by
+estimated cost keep the cores busy to the end, so the wall time fell by a fifth. The points did not
+get cheaper or fewer: doc/characterisation_study.md found that no cheaper simulator setting keeps
+every table entry within 1% of reltol 1e-4 and trtol 0.1 (reltol 1e-3 would take 26.2 CPU minutes
+for the fill of every state, against 46.6, but moves 2522 of 6272 slew entries by more than 1%), and
+that every side-state rule it tried moved some slew entry by more than 1%, so every legal state is
+filled. The screen now simulates single ramps at three table points, which costs more than the two
+pulses did. The plan's 40 CPU minutes for the leaf library and this change's aim of half of
+170409b's cost are therefore not met, and `budget:characterise` stands in signoff/pending.
+
+## Projection for the leaf library
+
+The nine cells of the plan that have timing arcs are FA_X1, BENC, BSEL, CMP42, CMP42N, HA_X1,
+INV_X1, INV_X4 and BUF_X2. The plan counts about 3.2 times the points of FA_X1 and BENC for all
+nine, most of them in pass-transistor cells of BENC's cost class. At the measured 51.3 CPU minutes
+for FA_X1 and BENC, the leaf library at tt and ss would take about 164 CPU minutes, against the
+40 planned. This is an estimate from the plan's point count, not a measurement, and it stands in
+signoff/pending as `budget:leaf-library`.
+
+| step | planned CPU minutes | measured or projected |
+|---|---|---|
+| install, draw cells, extract | 3 | about 1 (wall on 8 cores) |
+| characterise the leaf cells, tt and ss | 40 | 51.3 for two cells, about 164 projected for nine |
+| kit cells at the datasheets' table point | 3 | 1.8 (106 CPU seconds, printed by `make kit-point`) |
+| routed block | 10 | not built (`release:routed-block`) |
+| macros, their extraction and characterisation | measured first | not built (`release:BOOTH4X4`, `release:BOOTH8X8`) |
+| kit reference | 20 | not built (`release:kitref`) |
+| tests, exhaustive and chain in Icarus | 5 | pytest about 7.6 wall minutes on 8 cores, of which about 12 CPU minutes are the jobs test |
+| signoff cells.toml and corners.toml, with their fault copies | 40 | 2.8 wall minutes on 8 cores |
+| signoff booth.toml, with its fault copies | measured first | not built (`release:booth.toml`) |
