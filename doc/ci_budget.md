@@ -12,16 +12,20 @@ shared files beside it, timed with `/usr/bin/time -v`: on all 8 cores, and under
 
 | step | 8 cores (min) | 2 cores (min) |
 |---|---|---|
-| Debian packages | 0.1 | TWO_DEBIAN |
-| `make`: Python environment and draw cells | 0.3 | TWO_MAKE |
-| `signoff extract` of the cells (RC and capacitance only) and of fa_1 and xor2_1 | 0.1 | TWO_EXTRACT |
-| characterise FA_X1 and BENC at tt and ss (`make char`) | 6.4 | TWO_CHAR |
-| kit cells beside the leaf cells (`make kit-point`) | 0.3 | TWO_KIT |
-| pytest | 7.6 | TWO_PYTEST |
-| signoff cells.toml, with its 2 fault copies | 1.0 | TWO_CELLS |
-| signoff corners.toml, with its 2 fault copies | 1.8 | TWO_CORNERS |
-| whole run | 17.6 | TWO_WHOLE |
-| whole run, CPU minutes | 76.2 | TWO_CPU |
+| Debian packages | 0.1 | 0.1 |
+| `make`: Python environment and draw cells | 0.3 | 0.3 |
+| `signoff extract` of the cells (RC and capacitance only) and of fa_1 and xor2_1 | 0.1 | 0.2 |
+| characterise FA_X1 and BENC at tt and ss (`make char`) | 6.4 | 22.6 |
+| kit cells beside the leaf cells (`make kit-point`) | 0.3 | 0.9 |
+| pytest | 7.6 | 10.1 |
+| signoff cells.toml, with its 2 fault copies | 1.0 | 2.3 |
+| signoff corners.toml, with its 2 fault copies | 1.8 | 4.9 |
+| whole run | 17.6 | 41.4 |
+| whole run, CPU minutes | 76.2 | 73.4 |
+
+Both runs are within 60 minutes. On 2 cores the characterisation took 3.5 times its 8-core time,
+nearer the ratio of 4 between the core counts than the 2.8 measured on 3401c27 (30.3 minutes on
+2 cores), because sessions of equal estimated cost keep all 8 cores busy to the end.
 
 pytest holds tests/test_char_jobs.py, which characterises FA_X1 at tt twice at once (`--jobs 1` and
 `--jobs 3`) and takes about 6 of its minutes and about 12 CPU minutes.
@@ -39,11 +43,10 @@ of each commit on 8 cores.
 Its cost did not fall. The model subset saves about 10 CPU seconds a session. Sessions formed by
 estimated cost keep the cores busy to the end, so the wall time fell by a fifth. The points did not
 get cheaper or fewer: doc/characterisation_study.md found that no cheaper simulator setting keeps
-every table entry within 1% of reltol 1e-4 and trtol 0.1 (reltol 1e-3 would take 26.2 CPU minutes
-for the fill of every state, against 46.6, but moves 2522 of 6272 slew entries by more than 1%), and
+every table entry within 1% of reltol 1e-4 and trtol 0.1 (in the study reltol 1e-3 took 26.2 CPU minutes
+with every side state, against 46.6, but moved 2522 of 6272 slew entries by more than 1%), and
 that every side-state rule it tried moved some slew entry by more than 1%, so every legal state is
-filled. The screen now simulates single ramps at three table points, which costs more than the two
-pulses did. The plan's 40 CPU minutes for the leaf library and this change's aim of half of
+filled. The plan's 40 CPU minutes for the leaf library and this change's aim of half of
 170409b's cost are therefore not met, and `budget:characterise` stands in signoff/pending.
 
 ## Projection for the leaf library
