@@ -220,6 +220,31 @@ def ramps(arc, state, slew, load, hold):
     return [spice.Step(arc.pin, arc.output, state, slew, load, rising, hold) for rising in (True, False)]
 
 
+def cell_logic(module):
+    """Inputs, outputs, logic and timing arcs of a cell module."""
+    inputs = [name for name, direction in module.PORTS if direction == "INPUT"]
+    outputs = [name for name, direction in module.PORTS if direction == "OUTPUT"]
+    logic = CellLogic(module.NAME, inputs, module.FUNCTIONS, getattr(module, "LEGAL", None))
+    return inputs, outputs, logic, logic.check_every_pin_has_an_arc()
+
+
+def screen_jobs(arcs, points):
+    """A rising and a falling ramp of every side state of every arc at each point, each once."""
+    jobs = []
+    for arc in arcs:
+        for state in arc.states:
+            for slew, load in points:
+                for job in ramps(arc, state, slew, load, screen_hold(load)):
+                    if job not in jobs:
+                        jobs.append(job)
+    return jobs
+
+
+def leakage_jobs(logic):
+    """One operating point for every legal input state."""
+    return [spice.Leakage(tuple(sorted(state.items()))) for state in logic.states()]
+
+
 def screen_hold(load):
     """A generous time for the output to settle after a screen ramp, from the load alone."""
     return 2e-9 + 40e-9 * load / PF
@@ -376,25 +401,16 @@ def characterise(modules, corners, extracted, work, workers, only=None, settings
     groups, results = {}, {}
     for corner in corners:
         for module in modules:
-            inputs = [name for name, direction in module.PORTS if direction == "INPUT"]
-            outputs = [name for name, direction in module.PORTS if direction == "OUTPUT"]
-            logic = CellLogic(module.NAME, inputs, module.FUNCTIONS, getattr(module, "LEGAL", None))
-            arcs = logic.check_every_pin_has_an_arc()
+            inputs, outputs, logic, arcs = cell_logic(module)
             if only is not None:
                 arcs = [arc for arc in arcs if (arc.pin, arc.output) in only]
                 if not arcs:
                     raise LogicError(f"{module.NAME} has no arc {', '.join(sorted(' to '.join(pair) for pair in only))}")
             netlist = netlists[module.NAME]
             size = elements(netlist)
-            jobs = []
-            for arc in arcs:
-                for state in arc.states:
-                    for slew, load in screen_points(module.LOADS):
-                        for job in ramps(arc, state, slew, load, screen_hold(load)):
-                            if job not in jobs:
-                                jobs.append(job)
+            jobs = screen_jobs(arcs, screen_points(module.LOADS))
             costs = [1.0 * size] * len(jobs)
-            jobs += [spice.Leakage(tuple(sorted(state.items()))) for state in logic.states()]
+            jobs += leakage_jobs(logic)
             costs += [LEAKAGE_COST * size] * (len(jobs) - len(costs))
             key = (module.NAME, corner.name)
             groups[key] = dict(corner=corner, models=models[corner.name], netlist=netlist, ports=ports[module.NAME],

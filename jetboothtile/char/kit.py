@@ -13,7 +13,7 @@ from types import SimpleNamespace
 from . import characterise, corners, liberty, spice
 from .command import workers
 from .liberty import LibertyError
-from .logic import CellLogic, when
+from .logic import when
 from .measure import MeasurementError
 from .subset import SubsetError
 
@@ -180,18 +180,8 @@ def plan(module, netlist, corner, models, point, screen):
     Every side state of every arc runs at the table point and at the screen point, and every legal
     state's leakage is taken.
     """
-    inputs = [name for name, direction in module.PORTS if direction == "INPUT"]
-    outputs = [name for name, direction in module.PORTS if direction == "OUTPUT"]
-    logic = CellLogic(module.NAME, inputs, module.FUNCTIONS, getattr(module, "LEGAL", None))
-    arcs = logic.check_every_pin_has_an_arc()
-    jobs = []
-    for slew, load in (point, screen):
-        for arc in arcs:
-            for state in arc.states:
-                for job in characterise.ramps(arc, state, slew, load, characterise.screen_hold(load)):
-                    if job not in jobs:
-                        jobs.append(job)
-    jobs += [spice.Leakage(tuple(sorted(state.items()))) for state in logic.states()]
+    inputs, outputs, logic, arcs = characterise.cell_logic(module)
+    jobs = characterise.screen_jobs(arcs, (point, screen)) + characterise.leakage_jobs(logic)
     group = dict(corner=corner, models=models, netlist=os.path.abspath(netlist),
                  ports=spice.subckt_ports(netlist, module.NAME), inputs=inputs, outputs=outputs, jobs=jobs)
     return logic, arcs, group
