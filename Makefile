@@ -15,7 +15,7 @@ CORNERS ?= tt,ss
 # run a step and print its elapsed time, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all environment python-check cells lef extract char lib kit-point swing test pytest signoff corners clean
+.PHONY: all environment python-check cells lef extract char lib kit-point swing drive test pytest signoff corners clean
 
 all: cells
 
@@ -79,6 +79,10 @@ kit-point: extract
 # Write the swing bench deck again after a schematic or a cell changes
 swing: $(ENVIRONMENT)
 	$(PYTHON) -m jetboothtile.swing
+
+# BSEL select delays with its a-lines driven through 5 kohm, on the extracted cell from `make extract`
+drive: $(ENVIRONMENT)
+	@$(call timed,drive,$(PYTHON) -m jetboothtile.drive --netlist $(EXTRACTED)/BSEL.spice --out build/bench/drive.json)
 
 test: pytest signoff corners
 

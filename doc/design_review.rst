@@ -87,7 +87,10 @@ First review
      - high
      - BSEL's legal setting, ZN-gated nfets that hold the select node and the node behind the Z
        gate at VGND, and leakage states with Z low and A unequal to AM.
-     - Not built yet: ``release:BSEL``.
+     - BSEL is built with the legal setting ``(Z ^ ZN) & !(X & X2) & (!Z | X | X2)`` (T5), an AOI22
+       whose series pfets hold the select node high with X and X2 low, and a ZN-gated nfet on the
+       node behind the Z gate (BSEL change, below). logic and arcs of BSEL in signoff/cells.toml;
+       the Liberty holds leakage for all 40 legal states, 16 of them with Z low and A unequal to AM.
    * - R10
      - Row i's correction bit had no free place in column 2i.
      - medium
@@ -120,7 +123,7 @@ Second review
 -------------
 
 Each case was found by reading the plan and the specification, and all four hold for the plan as
-written. None of their parts exists yet except the corner configuration.
+written. Cases 1, 2 and 4 are built; case 3 waits for the race bench.
 
 .. list-table::
    :header-rows: 1
@@ -135,15 +138,17 @@ written. None of their parts exists yet except the corner configuration.
        least two pins, so a single select pin can never switch inside the legal set, and a
        characteriser held to that set finds no arc from X, X2, Z or ZN. The Z-to-TG path would be
        untimed.
-     - not built yet, listed
-     - ``release:BSEL``: select arcs are steps between two legal states with every changing pin
-       ramped together, and a pin with no arc to PP fails.
+     - built
+     - Built: ``jetboothtile char`` steps Z with ZN and X with X2 (tests/test_char_pairs.py), and
+       a pin with no arc alone or with one partner stops it (the case of BSEL's first legal set
+       and of ``(A ^ B) & (A ^ C)``).
    * - 2
      - When the row changes from X2 to X with A = 1 and AM = 0, BSEL's select node charges through
        the transmission gate from the driver of A, which the Liberty arcs cannot show.
-     - not built yet, listed
-     - ``release:BSEL``: a static inverter on A and on AM inside BSEL, with the inner XOR made an
-       XNOR.
+     - built
+     - Built another way: A and AM drive only the gates of BSEL's AOI22, with the inner XOR made
+       an XNOR (BSEL change, below). The drive bench (``make drive``) compares the select delays
+       with the a-lines driven through 5 kohm against an ideal source, in doc/cells/BSEL.md.
    * - 3
      - The race bench runs each design on its own slowest-path vectors, so a weaker search for the
        macro's slow path can give a better speed-up.
@@ -402,3 +407,74 @@ probes on the extracted FA_X1 and BENC at tt. Its findings and what became of th
      - low
      - 128 sessions a phase, so that an error in the estimate spreads over many short sessions.
      - doc/ci_budget.md (the characterisation's core use on 8 and 2 cores).
+
+BSEL select change
+------------------
+
+The plan builds BSEL's select node from static inverters on A and AM, two transmission gates
+selected by X and X2 (each needing its select's complement from a further inverter) and a series
+pfet pair that holds the node with X and X2 low: 14 devices. On the dense template every
+transmission gate takes two gate columns, because its nfet and pfet gates are different nets, so
+that stage alone needs nine gate columns with a pad on each in one half of the cell. BSEL instead
+forms the select node with one static AOI22, ``sel_n = !((X & A) | (X2 & AM))``, whose four gate
+columns carry A, AM, X and X2 to gates only. The rest follows the plan: a pass XNOR with NEG, the
+transmission gate controlled by Z and ZN with an nfet gated by ZN behind it, and a static buffer.
+A reviewer, given the plan and the change, simulated all 40 legal states and the characteriser's
+steps at tt and ss on schematic-level netlists with estimated parasitics. Nothing had been drawn
+or extracted then.
+
+What held:
+
+- PP is right in all 40 legal states at tt and ss, every logic node sits within 0.07 mV of a rail,
+  and the supply current is 0.78 nA at tt and 5.6 nA at ss (the plan's structure: 1.25 and 8.96 nA),
+  so no node floats and no two devices fight. With X and X2 low the AOI22's pfets on X and X2 in
+  series hold the select node high, which is R9's and T5's series pfet pair.
+- No node is reduced-swing, so R7 holds.
+- Second review case 2: with A driven through 5 kohm into four cells the select delay was 295.6 ps
+  against 295.7 ps from an ideal source at tt, and 479.2 ps for both at ss.
+- No step without a PP edge glitched PP, at 60 ps and 1.5 ns slews and with X2 or ZN 150 ps late.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T5
+     - Under the plan's first legal set every step out of Z = 0 moves Z, ZN and X together, so
+       sign-off never simulates the Z-to-TG arcs again.
+     - high
+     - The legal set ``(Z ^ ZN) & !(X & X2) & (!Z | X | X2)``, with Z stepped with ZN and X with X2.
+     - logic and arcs of BSEL in signoff/cells.toml; tests/test_char_pairs.py.
+   * - B1
+     - The select arcs are slower: two series 0.72 um pfets charge the select node, and the worst X
+       arc at ss was 583 ps against 503 ps for the plan's structure.
+     - medium
+     - The AOI22's pfets are 0.96 um, near the template's 0.975 um limit (the review suggested
+       1.0 um, which the template refuses).
+     - The delays from X and X2 in doc/cells/BSEL.md (run C).
+   * - B2
+     - The pi nfet of the XNOR takes its source from the NEG pin, so a select change discharges
+       the pick and gated nodes into the row's NEG line, which feeds n + 2 cells. With ten cells
+       switching and NEG from a two-times inverter, PP took 597 ps against 383 ps from an ideal
+       source at ss and NEG bumped by 479 mV. The plan's structure has the same hazard.
+     - high
+     - Not built. The fix the reviewer checked, a local inverter that gives the pi nfet
+       ``!neg_n`` instead of NEG, adds two devices to the crowded upper half. The miss stands in
+       signoff/pending as ``study:BSEL:neg-line``.
+     - signoff/pending.
+   * - B3
+     - The stack order of the AOI22 was not stated: with A and AM next to the select node the
+       a-line bumped by 152 mV and the delay grew by 6.3 ps.
+     - low
+     - X and X2 sit next to the select node, and cells/BSEL.spice says why.
+     - lvs of BSEL (the layout follows the schematic's order).
+   * - B4
+     - The plan still describes the removed inverters, transmission gates and hold pair.
+     - low
+     - This section and the README describe BSEL as built; the plan itself is not the project's
+       to edit.
+     - README.md and doc/cells/BSEL.md.

@@ -244,8 +244,9 @@ class Cell:
         if row not in ROWS:
             raise ValueError(f"{self.name}: pad row must be one of {', '.join(ROWS)}, not {row!r}")
         on_bridge = any(h == half and low <= dbu(x) <= high and r == row for h, low, high, r in self.bridges)
-        if (half, dbu(x)) not in self.gates and not on_bridge:
-            raise ValueError(f"{self.name}: no gate or bridge at x {x} um of half {half}")
+        on_join = dbu(x) in self.joins and (1 - half, dbu(x)) in self.gates
+        if (half, dbu(x)) not in self.gates and not on_bridge and not on_join:
+            raise ValueError(f"{self.name}: no gate, bridge or join at x {x} um of half {half}")
         if (half, dbu(x)) in self.contacts:
             raise ValueError(f"{self.name}: the gate at x {x} um of half {half} has a pad already")
         canvas = self.halves[half]
@@ -341,7 +342,13 @@ class Cell:
             bar = (low * DBU - half_length, y - half_length, high * DBU + half_length, y + half_length)
             self._clear_of_diffusion(half, bar, f"the bridge from x {low * DBU:.3f} to {high * DBU:.3f} um")
             self.halves[half].box("poly", *bar)
+        # A join may end on a lone pad in one half, which carries a net across the rail to the gate
+        # of the other half.
         for x in self.joins:
+            for half in (0, 1):
+                if (half, x) not in spans and (half, x) in self.contacts and (1 - half, x) in spans:
+                    y = ROWS[self.contacts[(half, x)]]
+                    spans[(half, x)] = (y, y, spans[(1 - half, x)][2])
             if (0, x) not in spans or (1, x) not in spans:
                 raise ValueError(f"{self.name}: x {x * DBU:.3f} um has no gate in both halves to join")
             if spans[(0, x)][2] != spans[(1, x)][2]:

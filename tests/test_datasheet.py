@@ -269,3 +269,65 @@ def test_missing_report_has_no_commit(tmp_path):
     checkout(tmp_path)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.commit(tmp_path / "build" / "none.json")
+
+
+# worst delay of each input
+
+def senses(positive, negative):
+    """A made-up cell whose input A has a positive and a negative arc to Y with the given tables."""
+    def timing(sense, rows):
+        values = ", ".join(f'"{row[0]}, {row[1]}"' for row in rows)
+        table = f'("t") {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01"); values ({values}); }}'
+        return (f'timing () {{ related_pin : "A"; timing_sense : {sense}; '
+                f'cell_rise {table} cell_fall {table} }}')
+    text = (f'cell ("ONE") {{ pin ("Y") {{ direction : output; {timing("positive_unate", positive)} '
+            f'{timing("negative_unate", negative)} }} }}')
+    return liberty.parse(text)
+
+
+@pytest.mark.parametrize("positive, negative", [
+    ([[1.0, 1.0], [1.0, 1.0]], [[3.0, 3.0], [3.0, 3.0]]),
+    ([[3.0, 3.0], [3.0, 3.0]], [[1.0, 1.0], [1.0, 1.0]]),
+])
+def test_delay_of_an_input_is_its_slowest_arc_in_either_order(positive, negative):
+    found = datasheet.delays_by_pin(senses(positive, negative), 0.05, 0.005)
+    print(f"A: {found['A']}")
+    assert found["A"][0] == pytest.approx(3.0)
+    assert found["A"][1].startswith("A to Y")
+
+
+def test_delay_of_an_input_outside_the_index_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.delays_by_pin(senses([[1.0, 1.0], [1.0, 1.0]], [[3.0, 3.0], [3.0, 3.0]]), 0.2, 0.005)
+
+
+# drive bench report
+
+DRIVE = {"source_ohms": 5000, "corners": {corner: {"x_rise_ideal_ps": 230.0, "x_rise_source_ps": 231.0,
+                                                   "x2_rise_ideal_ps": 170.0, "x2_rise_source_ps": 171.0}
+                                          for corner in ("tt", "ss")}}
+
+
+def test_drive_report_is_read(tmp_path):
+    path = tmp_path / "drive.json"
+    path.write_text(json.dumps(DRIVE))
+    found = datasheet.read_drive(path)
+    print(found)
+    assert found["tt"]["x_rise_source_ps"] == pytest.approx(231.0) and found["source_ohms"] == 5000
+
+
+@pytest.mark.parametrize("edit", ["missing corner", "missing measure", "garbled value", "not json"])
+def test_broken_drive_report_fails(tmp_path, edit):
+    report = json.loads(json.dumps(DRIVE))
+    if edit == "missing corner":
+        del report["corners"]["ss"]
+    elif edit == "missing measure":
+        del report["corners"]["tt"]["x2_rise_source_ps"]
+    elif edit == "garbled value":
+        report["corners"]["tt"]["x_rise_ideal_ps"] = "fast"
+    path = tmp_path / "drive.json"
+    path.write_text("{ not json" if edit == "not json" else json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_drive(path)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_drive(tmp_path / "none.json")

@@ -119,11 +119,12 @@ def test_title_line_names_the_generator():
 @pytest.mark.parametrize("name", logic_cells())
 def test_walk_takes_every_ordered_pair_once(real_benches, name):
     bench = real_benches[name]
-    every = swing.states(bench.inputs)
+    every = swing.states(bench.inputs, getattr(CELLS[name], "LEGAL", None))
     pairs = list(zip(bench.sequence, bench.sequence[1:]))
+    print(f"{name}: {len(every)} states, {len(pairs)} steps")
     assert set(pairs) == set(itertools.permutations(every, 2))
     assert len(pairs) == len(every) * (len(every) - 1)
-    assert bench.sequence[0] == (0,) * len(bench.inputs)
+    assert bench.sequence[0] == every[0]
 
 
 def test_three_inputs_take_56_steps(real_benches):

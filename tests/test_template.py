@@ -395,7 +395,7 @@ def test_bridge_in_an_unknown_row_is_refused():
 def test_contact_where_there_is_no_gate_is_refused():
     cell = blank()
     cell.island(0, "n", 0.6, ["VGND", "Y"], ["A"], 0.42)
-    with pytest.raises(ValueError, match="no gate or bridge at x 0.8 um"):
+    with pytest.raises(ValueError, match="no gate, bridge or join at x 0.8 um"):
         cell.contact(0, 0.8)
 
 
@@ -561,6 +561,41 @@ def test_join_through_another_island_is_refused():
     cell.join(1.0)
     with pytest.raises(ValueError, match="join at x 1.000 um .* runs within 0.075 um"):
         cell.finish()
+
+
+def crossing(p_left):
+    """An nfet in the upper half whose gate crosses the rail at x 1.1 um to a lone pad in the lower
+    half, beside a pfet of the lower half whose gate is at p_left (its diffusion ends 0.36 um past it)."""
+    cell = blank(sites=6)
+    cell.island(1, "n", 1.1, ["VGND", "Y"], ["A"], 0.42)
+    cell.island(0, "p", p_left, ["VPWR", "Z"], ["B"], 0.42)
+    cell.contact(0, p_left, "high")
+    cell.join(1.1)
+    cell.contact(0, 1.1, "low")
+    return cell
+
+
+def test_join_to_a_lone_pad_carries_the_gate_across():
+    cell = crossing(0.59)
+    cell.finish()
+    poly = drawn(cell, "poly")
+    column = poly.interacting(db.Region(db.Box(dbu(1.09), dbu(0.955), dbu(1.11), dbu(5.0))))
+    print(f"poly at x 1.1: {column}")
+    assert column.count() == 1 and column.bbox().bottom <= dbu(0.955) and column.bbox().top >= dbu(5.0)
+
+
+def test_join_to_a_lone_pad_through_p_diffusion_is_refused():
+    cell = crossing(0.60)
+    with pytest.raises(ValueError, match="join at x 1.100 um .* runs within 0.075 um"):
+        cell.finish()
+
+
+def test_pad_on_a_join_with_no_gate_across_is_refused():
+    cell = blank()
+    cell.island(0, "n", 0.6, ["VGND", "Y"], ["A"], 0.42)
+    cell.join(1.2)
+    with pytest.raises(ValueError, match="no gate, bridge or join at x 1.2 um of half 1"):
+        cell.contact(1, 1.2)
 
 
 @pytest.mark.parametrize("kind, supply", [("p", "VGND"), ("n", "VPWR")])

@@ -1,5 +1,5 @@
 """Leaf cells, one module each"""
 
-from . import benc, fa_x1, tap
+from . import benc, bsel, fa_x1, tap
 
-CELLS = {module.NAME: module for module in (tap, fa_x1, benc)}
+CELLS = {module.NAME: module for module in (tap, fa_x1, benc, bsel)}

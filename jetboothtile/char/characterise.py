@@ -216,8 +216,9 @@ def screen_points(loads):
 
 
 def ramps(arc, state, slew, load, hold):
-    """A rising and a falling ramp of the arc's pin from one side state."""
-    return [spice.Step(arc.pin, arc.output, state, slew, load, rising, hold) for rising in (True, False)]
+    """A rising and a falling ramp of the arc's pin from one side state, with its partners there."""
+    return [spice.Step(arc.pin, arc.output, state, slew, load, rising, hold, arc.partners_of(state))
+            for rising in (True, False)]
 
 
 def cell_logic(module):
@@ -336,8 +337,14 @@ def model_files(corners, netlists, folder):
 
 
 def moved(logic, pin, state):
-    """Number of outputs that a step of pin moves from the side state, which share its energy."""
-    low, high = dict(state, **{pin: 0}), dict(state, **{pin: 1})
+    """Number of outputs that a step of pin moves from the side state, which share its energy.
+
+    The step is the one that the arcs take, so a partner that must move with the pin moves here too.
+    """
+    step = logic.step(pin, state)
+    if step is None:
+        raise LogicError(f"{logic.name}: no legal step of {pin} from {dict(state)}")
+    low, high, _ = step
     count = sum(1 for output in logic.functions if logic.output(output, low) != logic.output(output, high))
     if count == 0:
         raise LogicError(f"{logic.name}: a step of {pin} from {dict(state)} moves no output")
@@ -441,7 +448,8 @@ def characterise(modules, corners, extracted, work, workers, only=None, settings
                             if (arc.pin, arc.output, state, slew * NS, load * PF) in data:
                                 continue
                             jobs.append(spice.Step(arc.pin, arc.output, state, slew * NS, load * PF, rising,
-                                                   hold(arc, edge, chosen, data, result.loads, load * PF)))
+                                                   hold(arc, edge, chosen, data, result.loads, load * PF),
+                                                   arc.partners_of(state)))
                             costs.append(cost)
         fill[key] = dict(groups[key], jobs=jobs, costs=costs)
     filled = run_phase("fill", fill, work, workers)

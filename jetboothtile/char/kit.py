@@ -25,7 +25,7 @@ FIGURES = (("cell_rise", "delay", "rise"), ("cell_fall", "delay", "fall"),
 AGREEMENT_PCT = 10.0
 
 # each leaf cell and the kit cell that it is compared with
-PAIRS = {"FA_X1": "sky130_fd_sc_hd__fa_1", "BENC": "sky130_fd_sc_hd__xor2_1"}
+PAIRS = {"FA_X1": "sky130_fd_sc_hd__fa_1", "BENC": "sky130_fd_sc_hd__xor2_1", "BSEL": "sky130_fd_sc_hd__xor2_1"}
 
 # the datasheets' table point: the third slew of the index and the fourth load of the leaf cell
 POINT = (2, 3)

@@ -125,16 +125,31 @@ def when(values, order):
 
 @dataclass(frozen=True)
 class Arc:
-    """One timing arc: an input, an output, a sense and the side states that give it."""
+    """One timing arc: an input, an output, a sense and the side states that give it.
+
+    partners holds, for each side state in order, the pins that step with the pin from it. It is empty
+    when the pin steps alone from every state.
+    """
 
     pin: str
     output: str
     sense: str
     states: tuple
+    partners: tuple = ()
+
+    def __post_init__(self):
+        if self.partners and len(self.partners) != len(self.states):
+            raise LogicError(f"{self.key}: {len(self.partners)} partner sets for {len(self.states)} side states")
 
     @property
     def key(self):
         return f"{self.pin}->{self.output} {self.sense}"
+
+    def partners_of(self, state):
+        """Pins that step with the pin from one of the arc's side states."""
+        if not self.partners:
+            return ()
+        return self.partners[self.states.index(state)]
 
 
 class CellLogic:
@@ -177,11 +192,33 @@ class CellLogic:
     def is_legal(self, values):
         return self.legal_tree is None or bool(evaluate(self.legal_tree, values))
 
+    def step(self, pin, side):
+        """The step of pin from a side state: its two legal end states and the pins that move with it.
+
+        The pin steps alone where both ends are legal. Otherwise one partner steps with it, from its
+        side value to the complement as the pin rises, where neither may move alone at either end.
+        None where neither step joins two legal states.
+        """
+        side = dict(side)
+        low, high = dict(side, **{pin: 0}), dict(side, **{pin: 1})
+        if not self.is_legal(low):
+            return None
+        if self.is_legal(high):
+            return low, high, ()
+        # find the one input that may move only together with the pin
+        partners = [name for name in self.inputs if name != pin and name in side
+                    and self.is_legal(flipped(high, name)) and not self.is_legal(flipped(low, name))]
+        if len(partners) > 1:
+            raise LogicError(f"{self.name}: a step of {pin} from {side} can take {' or '.join(partners)} with it")
+        if not partners:
+            return None
+        return low, flipped(high, partners[0]), tuple(partners)
+
     def arcs(self):
         """Timing arcs with the side states that sensitise them, both ends legal.
 
-        A side state gives an arc when the pin's step between two legal states moves the output.
-        The sense is positive where the output follows the pin and negative where it opposes it.
+        A side state gives an arc when the pin's step from it, alone or with a partner, moves the
+        output. The sense is positive where the output follows the pin and negative where it opposes it.
         """
         found = []
         for output in self.functions:
@@ -190,21 +227,31 @@ class CellLogic:
                 others = [name for name in self.inputs if name != pin]
                 for bits in itertools.product((0, 1), repeat=len(others)):
                     side = dict(zip(others, bits))
-                    low, high = dict(side, **{pin: 0}), dict(side, **{pin: 1})
-                    if not (self.is_legal(low) and self.is_legal(high)):
+                    step = self.step(pin, side)
+                    if step is None:
                         continue
+                    low, high, partners = step
                     before, after = self.output(output, low), self.output(output, high)
                     if before == after:
                         continue
-                    by_sense["positive_unate" if after else "negative_unate"].append(tuple(sorted(side.items())))
-                for sense, states in by_sense.items():
-                    if states:
-                        found.append(Arc(pin, output, sense, tuple(states)))
+                    by_sense["positive_unate" if after else "negative_unate"].append(
+                        (tuple(sorted(side.items())), partners))
+                for sense, found_states in by_sense.items():
+                    if not found_states:
+                        continue
+                    states = tuple(state for state, _ in found_states)
+                    partners = tuple(moving for _, moving in found_states)
+                    found.append(Arc(pin, output, sense, states, partners if any(partners) else ()))
         return found
 
     def check_every_pin_has_an_arc(self):
         arcs = self.arcs()
         for pin in self.inputs:
             if not any(arc.pin == pin for arc in arcs):
-                raise LogicError(f"{self.name}: input {pin} has no arc to any output in a legal step")
+                raise LogicError(f"{self.name}: input {pin} has no arc to any output in a legal step of it alone "
+                                 "or with one partner")
         return arcs
+
+
+def flipped(values, name):
+    return dict(values, **{name: 1 - values[name]})

@@ -51,7 +51,8 @@ class Step:
     """One ramp of the pin from its side state, with the output loaded, held until the output settles.
 
     rising names the input's direction. hold comes from the screen's settling time for this state and
-    edge, and the largest internal time step is a share of it.
+    edge, and the largest internal time step is a share of it. Each of partners ramps with the pin, from
+    its value in the side state to the complement as the pin rises, and back as the pin falls.
     """
 
     pin: str
@@ -61,6 +62,7 @@ class Step:
     load: float
     rising: bool
     hold: float
+    partners: tuple = ()
 
     @property
     def key(self):
@@ -141,9 +143,15 @@ def write_deck(path, cell, corner, models, netlist, ports, inputs, outputs, jobs
     for index, job in enumerate(jobs):
         state = dict(job.state)
         if isinstance(job, Step):
-            low, high = (0.0, vdd) if job.rising else (vdd, 0.0)
+            # ramp each partner with the pin, in its own direction
+            directions = {job.pin: job.rising}
+            for partner in job.partners:
+                if partner == job.pin or partner not in state:
+                    raise SimulationError(f"{cell}: partner {partner} of {job.pin} is not in its side state")
+                directions[partner] = job.rising == (state[partner] == 0)
             for pin in inputs:
-                if pin == job.pin:
+                if pin in directions:
+                    low, high = (0.0, vdd) if directions[pin] else (vdd, 0.0)
                     points = [(0, low), (START, low), (START + job.ramp, high), (job.stop, high)]
                 else:
                     level = vdd * state[pin]

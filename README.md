@@ -13,6 +13,7 @@ package on klayout.db, with its own PCells, and use only `sky130_fd_pr__nfet_01v
 |---|---|---|---|---|
 | FA_X1 | full adder, static mirror adder with output inverters | A, B, CIN | SUM, COUT | 10 sites (4.60 um) |
 | BENC | radix-4 Booth encoder, pass-transistor XNORs and buffered outputs | B2, B1, B0 | NEG, X, X2, Z, ZN | 18 sites (8.28 um) |
+| BSEL | partial-product select, PP = Z & ((X & A \| X2 & AM) ^ NEG): AOI22 select, pass XNOR, Z transmission gate, buffer | A, AM, X, X2, Z, ZN, NEG | PP | 12 sites (5.52 um) |
 | TAP | nwell tie to VPWR and substrate tie to VGND | | | 2 sites (0.92 um) |
 
 BENC follows the extended truth table of the radix-4 Booth encoder in CNTFET (its Table 2):
@@ -26,7 +27,15 @@ BENC follows the extended truth table of the radix-4 Booth encoder in CNTFET (it
 | 101, 110 | 1 | 1 | 0 | 1 | 0 |
 | 111 | 1 | 0 | 0 | 0 | 1 |
 
-Each logic cell has a datasheet in doc/cells/ (FA_X1.md, BENC.md) with its pins, area, delays,
+BSEL's legal inputs are `(Z ^ ZN) & !(X & X2) & (!Z | X | X2)`: BENC makes Z from X and X2, so in
+the array Z lags them and X or X2 may be high while Z is still low. Sign-off and the characteriser
+step Z with ZN, and X with X2, because neither pin of such a pair can move alone inside the legal
+set. With X and X2 both low the AOI22's two series pfets hold the select node high, and with Z low
+an nfet gated by ZN holds the node behind the Z gate at VGND, so no node floats and no two devices
+fight in any legal state. A BSEL whose A and AM are tied low gives Z & NEG, the row's negation
+correction bit.
+
+Each logic cell has a datasheet in doc/cells/ (FA_X1.md, BENC.md, BSEL.md) with its pins, area, delays,
 energy, leakage and swing at tt and ss, and a comparison with its nearest kit cell in which both
 are characterised on capacitance-only netlists. The remaining cells of the plan are listed under
 `release:` in `signoff/pending` until they are built.
@@ -153,7 +162,10 @@ jetboothtile char --corners tt --cell FA_X1 --jobs 4   # one cell at one corner
 | leakage | one operating point for every legal input state |
 
 The two passes work as follows. Every transient is one ramp of the pin from the operating point of
-its side state, with only the measured output loaded, so it gives one output edge. Every side state
+its side state, with only the measured output loaded, so it gives one output edge. A cell with a
+`LEGAL` expression (BSEL) has pins that cannot step alone inside its legal set: where neither of
+two pins may move alone and both moving together joins two legal states, they ramp together, as
+sign-off simulates them, and the arc is written under the pin whose step it is. A pin that gets no arc to any output, alone or with one partner, stops the characterisation. Every side state
 that sensitises an arc is first screened with a rising and a falling ramp at three table points:
 the smallest slew and load, the centre of the table and the largest. The whole table is then filled
 for the states that each arc and output edge needs. `NEAR_SLOWEST` in jetboothtile/char/characterise.py
@@ -214,8 +226,13 @@ The swing bench (benches/swing.sp, written by `make swing`) walks every logic ce
 ordered pair of its input states and prints the worst high minus low level of its inner nodes and
 of its outputs, which sign-off judges at every corner. benches/README.md describes it.
 
-Each datasheet sets its cell beside the nearest kit cell: FA_X1 beside sky130_fd_sc_hd__fa_1 and
-BENC beside sky130_fd_sc_hd__xor2_1. `make kit-point` characterises both cells of each pair with the
+The drive bench (benches/drive.sp, run by `make drive` on the extracted BSEL) drives the A and AM
+lines of four BSELs through 5 kohm, or directly, swaps X and X2 of all four at once and writes the
+X to PP and X2 to PP delays at tt and ss to build/bench/drive.json. BSEL's A and AM drive only
+gates, so the two sources should give the same delays, and BSEL's datasheet shows both.
+
+Each datasheet sets its cell beside the nearest kit cell: FA_X1 beside sky130_fd_sc_hd__fa_1, and
+BENC and BSEL beside sky130_fd_sc_hd__xor2_1. `make kit-point` characterises both cells of each pair with the
 characteriser's own ngspice sessions at the datasheets' table point, at tt and ss, and writes
 build/kit/kit_point.json. Every side state of every arc is simulated at that point and at the
 smallest slew and load, with the same single ramps as the library's own characterisation. Each arc
@@ -239,7 +256,7 @@ of that arc within 5% of the supply integral less C V squared of a deck written 
 (tests/cases/hand_energy_fa_1.sp).
 
 The datasheets in doc/cells/ are generated from the sign-off reports, the committed Liberty, the
-swing bench and the kit report. After `make test` you can write them again with:
+swing bench, the drive bench and the kit report. After `make test` you can write them again with:
 
 ```
 build/venv/bin/python -m jetboothtile.datasheet

@@ -51,6 +51,14 @@ Worst delay to each output over every arc and both edges, at 0.0531329 ns input 
 | Z | 0.4701 | B2 fall (positive) | 0.6745 | 0.2271 |
 | ZN | 0.4236 | B2 rise (negative) | 0.5995 | 0.2271 |
 
+Worst delay from each input to any output at the same point (run C).
+
+| input | output and edge at tt | tt (ns) | ss (ns) |
+|---|---|---|---|
+| B2 | B2 to Z, fall | 0.4701 | 0.6692 |
+| B1 | B1 to Z, fall | 0.4309 | 0.6265 |
+| B0 | B0 to Z, fall | 0.4662 | 0.6745 |
+
 ## Energy
 
 Rise plus fall internal energy of each related pin and output, from the supplies less leakage and the load's C V squared, at the same point (run C), in fJ. A step that moves several outputs shares its energy equally among them, so the energy of one input step is the sum over the outputs that it moves. Each figure is the largest share over the side states that the Liberty table was filled from.
@@ -136,7 +144,8 @@ The kit has no Booth encoder, so BENC is set beside xor2_1, the gate at the hear
 
 | run | command | made |
 |---|---|---|
-| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 14:48 UTC on e20265a with uncommitted changes |
-| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 14:50 UTC on e20265a with uncommitted changes |
-| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 cdf64ee7dad0), lib/jetboothtile__ss_100C_1v60.lib (sha256 0aceeaca16ff) |
-| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 14:47 UTC on e20265a with uncommitted changes |
+| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 19:12 UTC on 8c528b9 with uncommitted changes |
+| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 19:17 UTC on 8c528b9 with uncommitted changes |
+| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 daec5b5b3ab0), lib/jetboothtile__ss_100C_1v60.lib (sha256 e0fecf2d7578) |
+| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 19:08 UTC on 8c528b9 with uncommitted changes |
+| D | `make drive` | build/bench/drive.json of 2026-12-20 19:09 UTC on 8c528b9 with uncommitted changes |

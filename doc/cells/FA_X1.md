@@ -42,6 +42,14 @@ Worst delay to each output over every arc and both edges, at 0.0531329 ns input 
 | SUM | 0.3595 | B rise (negative) | 0.5187 | 0.5757 |
 | COUT | 0.2528 | B fall (positive) | 0.3639 | 0.4601 |
 
+Worst delay from each input to any output at the same point (run C).
+
+| input | output and edge at tt | tt (ns) | ss (ns) |
+|---|---|---|---|
+| A | A to SUM, rise | 0.3344 | 0.4816 |
+| B | B to SUM, rise | 0.3595 | 0.5187 |
+| CIN | CIN to SUM, rise | 0.3261 | 0.4725 |
+
 ## Energy
 
 Rise plus fall internal energy of each related pin and output, from the supplies less leakage and the load's C V squared, at the same point (run C), in fJ. A step that moves several outputs shares its energy equally among them, so the energy of one input step is the sum over the outputs that it moves. Each figure is the largest share over the side states that the Liberty table was filled from.
@@ -123,7 +131,8 @@ FA_X1 is 10 sites on the dense template, 1.25 times fa_1's area in a double-heig
 
 | run | command | made |
 |---|---|---|
-| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 14:48 UTC on e20265a with uncommitted changes |
-| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 14:50 UTC on e20265a with uncommitted changes |
-| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 cdf64ee7dad0), lib/jetboothtile__ss_100C_1v60.lib (sha256 0aceeaca16ff) |
-| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 14:47 UTC on e20265a with uncommitted changes |
+| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 19:12 UTC on 8c528b9 with uncommitted changes |
+| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 19:17 UTC on 8c528b9 with uncommitted changes |
+| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 daec5b5b3ab0), lib/jetboothtile__ss_100C_1v60.lib (sha256 e0fecf2d7578) |
+| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 19:08 UTC on 8c528b9 with uncommitted changes |
+| D | `make drive` | build/bench/drive.json of 2026-12-20 19:09 UTC on 8c528b9 with uncommitted changes |
