@@ -428,7 +428,7 @@ What held:
 - PP is right in all 40 legal states at tt and ss, every logic node sits within 0.07 mV of a rail,
   and the supply current is 0.78 nA at tt and 5.6 nA at ss (the plan's structure: 1.25 and 8.96 nA),
   so no node floats and no two devices fight. With X and X2 low the AOI22's pfets on X and X2 in
-  series hold the select node high, which is R9's and T5's series pfet pair.
+  series hold the select node high, which is the series pfet pair that T5 asks for.
 - No node is reduced-swing, so R7 holds.
 - Second review case 2: with A driven through 5 kohm into four cells the select delay was 295.6 ps
   against 295.7 ps from an ideal source at tt, and 479.2 ps for both at ss.

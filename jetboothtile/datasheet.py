@@ -350,7 +350,9 @@ def write_cell(name, module, libraries, kit_groups, reports, swings, kit_report,
                   f"One a-line feeds the A input of a {name} in each partial-product row, so the drive bench "
                   f"(run D) drives the A and AM lines of four extracted cells through {ohms:g} kohm, or directly, "
                   f"and swaps X and X2 of all four at once. The delays run from the select pin's 50% point to PP's "
-                  f"at {slew:g} ns slew and {load * 1000:.2f} fF, in ps.", "",
+                  f"at {slew:g} ns slew and {load * 1000:.2f} fF, in ps. The plan's second review estimated about "
+                  f"69 ps more for a select stage that passes A itself through its transmission gates, which "
+                  f"this bench would show as the difference.", "",
                   f"| arc | corner | ideal source | {ohms:g} kohm | difference |", "|---|---|---|---|---|"]
         for arc, label in (("x_rise", "X rises, PP rises"), ("x2_rise", "X2 rises, PP falls")):
             for corner in ("tt", "ss"):

@@ -13,15 +13,20 @@ INDEX = [0.01, 0.1]
 LOADS = [0.001, 0.01]
 
 
-def cell(first, second):
-    """A made-up cell with two arcs to Y whose delays are the given tables."""
-    def timing(pin, rows):
+def arcs_to_y(arcs):
+    """A made-up cell whose arcs to Y, given as (pin, sense, delay table), have those delays."""
+    groups = []
+    for pin, sense, rows in arcs:
         values = ", ".join(f'"{row[0]}, {row[1]}"' for row in rows)
         table = f'("t") {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01"); values ({values}); }}'
-        return (f'timing () {{ related_pin : "{pin}"; timing_sense : positive_unate; '
-                f'cell_rise {table} cell_fall {table} }}')
-    text = (f'cell ("TWO") {{ pin ("Y") {{ direction : output; {timing("A", first)} {timing("B", second)} }} }}')
-    return liberty.parse(text)
+        groups.append(f'timing () {{ related_pin : "{pin}"; timing_sense : {sense}; '
+                      f'cell_rise {table} cell_fall {table} }}')
+    return liberty.parse(f'cell ("ARCS") {{ pin ("Y") {{ direction : output; {" ".join(groups)} }} }}')
+
+
+def cell(first, second):
+    """A made-up cell with two arcs to Y, from A and from B, whose delays are the given tables."""
+    return arcs_to_y([("A", "positive_unate", first), ("B", "positive_unate", second)])
 
 
 # interpolation
@@ -275,14 +280,7 @@ def test_missing_report_has_no_commit(tmp_path):
 
 def senses(positive, negative):
     """A made-up cell whose input A has a positive and a negative arc to Y with the given tables."""
-    def timing(sense, rows):
-        values = ", ".join(f'"{row[0]}, {row[1]}"' for row in rows)
-        table = f'("t") {{ index_1 ("0.01, 0.1"); index_2 ("0.001, 0.01"); values ({values}); }}'
-        return (f'timing () {{ related_pin : "A"; timing_sense : {sense}; '
-                f'cell_rise {table} cell_fall {table} }}')
-    text = (f'cell ("ONE") {{ pin ("Y") {{ direction : output; {timing("positive_unate", positive)} '
-            f'{timing("negative_unate", negative)} }} }}')
-    return liberty.parse(text)
+    return arcs_to_y([("A", "positive_unate", positive), ("A", "negative_unate", negative)])
 
 
 @pytest.mark.parametrize("positive, negative", [

@@ -144,8 +144,8 @@ The kit has no Booth encoder, so BENC is set beside xor2_1, the gate at the hear
 
 | run | command | made |
 |---|---|---|
-| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 19:12 UTC on 8c528b9 with uncommitted changes |
-| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 19:17 UTC on 8c528b9 with uncommitted changes |
+| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 19:37 UTC on 7be03db |
+| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 19:41 UTC on 7be03db |
 | C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 daec5b5b3ab0), lib/jetboothtile__ss_100C_1v60.lib (sha256 e0fecf2d7578) |
-| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 19:08 UTC on 8c528b9 with uncommitted changes |
-| D | `make drive` | build/bench/drive.json of 2026-12-20 19:09 UTC on 8c528b9 with uncommitted changes |
+| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 19:26 UTC on 7be03db |
+| D | `make drive` | build/bench/drive.json of 2026-12-20 19:19 UTC on 7be03db |

@@ -57,7 +57,7 @@ Worst delay from each input to any output at the same point (run C).
 
 ## Select delay with a driven a-line
 
-One a-line feeds the A input of a BSEL in each partial-product row, so the drive bench (run D) drives the A and AM lines of four extracted cells through 5 kohm, or directly, and swaps X and X2 of all four at once. The delays run from the select pin's 50% point to PP's at 0.0531329 ns slew and 8.85 fF, in ps.
+One a-line feeds the A input of a BSEL in each partial-product row, so the drive bench (run D) drives the A and AM lines of four extracted cells through 5 kohm, or directly, and swaps X and X2 of all four at once. The delays run from the select pin's 50% point to PP's at 0.0531329 ns slew and 8.85 fF, in ps. The plan's second review estimated about 69 ps more for a select stage that passes A itself through its transmission gates, which this bench would show as the difference.
 
 | arc | corner | ideal source | 5 kohm | difference |
 |---|---|---|---|---|
@@ -119,7 +119,7 @@ BSEL and sky130_fd_sc_hd__xor2_1 are characterised by the same code at the same 
 | mean leakage (nW) | ss | 6.893 | 0.0255 | 270.29 | 4.695 |
 | largest input capacitance (fF) | ss | 8.881 (NEG) | 4.322 (A) | 2.05 | 4.411 |
 
-The kit has no partial-product select, so BSEL is set beside xor2_1, the gate at the heart of its path from NEG. BSEL does more: seven inputs, an AOI22, a pass XNOR, a transmission gate and a buffer, so it is larger and slower than one exclusive or. It is 12 sites, the macro's column pitch. Its lower half holds the AOI22 and the output buffer, its upper half the XNOR and the Z gate, and two poly lines carry the select node up and the gated node down across the VPWR rail. The AOI22's pfets are 0.96 um wide because two of them in series charge the select node. A and AM drive only gates, so a select change never charges the select node from the a-line's driver. Its leakage is that of the low-threshold nfet_01v8_lvt used in every cell.
+The kit has no partial-product select, so BSEL is set beside xor2_1, the gate at the heart of its path from NEG. BSEL does more: seven inputs, an AOI22, a pass XNOR, a transmission gate and a buffer, so it is larger and slower than one exclusive or. It is 12 sites, the macro's column pitch. Its lower half holds the AOI22 and the output buffer, its upper half the XNOR and the Z gate, and two poly lines carry the select node up and the gated node down across the VPWR rail. The AOI22's pfets are 0.96 um wide because two of them in series charge the select node. A and AM drive only gates, so the select node draws no charge from the a-line's driver, and the drive bench above shows how little a 5 kohm driver moves the select delays. NEG, which also drives the pi nfet's source, has the largest input capacitance. The leakage is that of the low-threshold nfet_01v8_lvt used in every cell.
 
 ## Sign-off
 
@@ -138,8 +138,8 @@ The kit has no partial-product select, so BSEL is set beside xor2_1, the gate at
 
 | run | command | made |
 |---|---|---|
-| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 19:12 UTC on 8c528b9 with uncommitted changes |
-| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 19:17 UTC on 8c528b9 with uncommitted changes |
+| A | `signoff run signoff/cells.toml` | verdict OPEN, report of 2026-12-20 19:37 UTC on 7be03db |
+| B | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-20 19:41 UTC on 7be03db |
 | C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 daec5b5b3ab0), lib/jetboothtile__ss_100C_1v60.lib (sha256 e0fecf2d7578) |
-| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 19:08 UTC on 8c528b9 with uncommitted changes |
-| D | `make drive` | build/bench/drive.json of 2026-12-20 19:09 UTC on 8c528b9 with uncommitted changes |
+| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-20 19:26 UTC on 7be03db |
+| D | `make drive` | build/bench/drive.json of 2026-12-20 19:19 UTC on 7be03db |
