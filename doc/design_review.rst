@@ -90,7 +90,7 @@ First review
      - BSEL is built with the legal setting ``(Z ^ ZN) & !(X & X2) & (!Z | X | X2)`` (T5), an AOI22
        whose series pfets hold the select node high with X and X2 low, and a ZN-gated nfet on the
        node behind the Z gate (BSEL change, below). logic and arcs of BSEL in signoff/cells.toml;
-       the Liberty holds leakage for all 40 legal states, 16 of them with Z low and A unequal to AM.
+       the Liberty holds leakage for all 40 legal states, 12 of them with Z low and A unequal to AM.
    * - R10
      - Row i's correction bit had no free place in column 2i.
      - medium
