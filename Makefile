@@ -12,8 +12,10 @@ EXTRACTED_C := build/extracted_c
 MODELS_OUT := build/verilog
 CORNERS ?= tt,ss
 
-# run a step and print its elapsed time, keeping its exit status
-timed = start=$$(date +%s); $(2); status=$$?; echo "=== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+# run a step and print its elapsed time, CPU time and core use, keeping its exit status
+timed = start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times > $$record; \
+	wall=$$(( $$(date +%s) - start )); \
+	echo "=== $(1): $$wall s, $$(awk -v wall=$$wall -f $(CURDIR)/.ci/cpu.awk $$record)"; rm -f $$record; exit $$status
 
 .PHONY: all environment python-check cells lef extract char lib kit-point swing drive test pytest signoff corners clean
 
@@ -84,18 +86,16 @@ swing: $(ENVIRONMENT)
 drive: $(ENVIRONMENT)
 	@$(call timed,drive,$(PYTHON) -m jetboothtile.drive --netlist $(EXTRACTED)/BSEL.spice --out build/bench/drive.json)
 
-test: pytest signoff corners
+test: pytest signoff
 
 pytest: char kit-point
 	@$(call timed,pytest,$(PYTHON) -m pytest -v tests)
 
-# Sign-off of the leaf library at tt and ss
+# Sign-off of the leaf library at every corner: corners.toml includes cells.toml and adds the cold ones
 signoff: cells char
-	@$(call timed,signoff cells.toml,signoff run signoff/cells.toml)
-
-# The same with the cold slow and cold fast corners added
-corners: cells char
 	@$(call timed,signoff corners.toml,signoff run signoff/corners.toml)
+
+corners: signoff
 
 clean:
 	rm -rf build

@@ -4,6 +4,8 @@ import argparse
 import datetime
 import hashlib
 import json
+import math
+import numbers
 import os
 import re
 import subprocess
@@ -13,6 +15,7 @@ from pathlib import Path
 from .cells import CELLS
 from .char import characterise, kit, liberty
 from .char.corners import CORNERS
+from .char.figures import FigureError, delays_by_pin, energies, interpolate, worst_delay
 from .char.kit import kit_library
 
 COMMAND = "jetboothtile datasheets"
@@ -87,11 +90,36 @@ def read_json(path, hint=""):
 
 
 def read_report(path):
-    report = read_json(path)
-    for key in ("verdict", "figures", "checks"):
+    """The sign-off report, refused where a section is missing or is not of its kind."""
+    report = read_json(path, "; run `signoff run signoff/corners.toml`")
+    if not isinstance(report, dict):
+        raise DatasheetError(f"{path} is not a sign-off report")
+    for key, kind, called in (("verdict", str, "a string"), ("figures", dict, "an object"),
+                              ("checks", dict, "an object")):
         if key not in report:
             raise DatasheetError(f"{path} has no {key}")
+        if not isinstance(report[key], kind):
+            raise DatasheetError(f"{path}: {key} is not {called}")
+
+    # require a list of named items in every check
+    for name, check in report["checks"].items():
+        items = check.get("items", []) if isinstance(check, dict) else None
+        if not isinstance(items, list) or not all(isinstance(item, dict) and isinstance(item.get("name", ""), str)
+                                                  for item in items):
+            raise DatasheetError(f"{path}: the {name} check holds no list of named items")
     return report
+
+
+def read_signoff(path):
+    """The sign-off report and the swing bench's levels at every corner of the same run."""
+    report = read_report(path)
+    folder = Path(path).parent / "spec" / "swing"
+    found = [entry.name for entry in folder.iterdir()] if folder.is_dir() else []
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise DatasheetError(f"{folder} holds no swing bench run at {', '.join(missing)}")
+    corners = list(CORNERS) + sorted(set(found) - set(CORNERS))
+    return report, {corner: read_swing(folder / corner / "post.log") for corner in corners}
 
 
 def read_kit_report(path):
@@ -177,73 +205,6 @@ def check_status(report, cell):
             for name, statuses in found.items()}
 
 
-def tables(cell_group):
-    """Delay tables of a Liberty cell by (pin, output, sense, edge)."""
-    found = {}
-    for pin_group in cell_group.find("pin"):
-        if pin_group.attributes.get("direction") != "output":
-            continue
-        for timing in pin_group.find("timing"):
-            for edge in ("rise", "fall"):
-                found[(timing.attributes["related_pin"], pin_group.arguments[0], timing.attributes["timing_sense"],
-                       edge)] = liberty.lookup(timing.one(f"cell_{edge}"))
-    if not found:
-        raise DatasheetError(f"{cell_group.arguments[0]} has no timing table")
-    return found
-
-
-def energies(cell_group):
-    found = {}
-    for pin_group in cell_group.find("pin"):
-        for power in pin_group.find("internal_power"):
-            rise = liberty.lookup(power.one("rise_power"))
-            fall = liberty.lookup(power.one("fall_power"))
-            found[(power.attributes["related_pin"], pin_group.arguments[0])] = (rise, fall)
-    return found
-
-
-def interpolate(index_1, index_2, rows, slew, load):
-    """Bilinear value of a table at a point inside its index."""
-    def bracket(index, value):
-        if not index[0] <= value <= index[-1]:
-            raise DatasheetError(f"{value} lies outside the index {index[0]} to {index[-1]}")
-        for position in range(len(index) - 1):
-            if index[position] <= value <= index[position + 1]:
-                share = (value - index[position]) / (index[position + 1] - index[position])
-                return position, share
-        return len(index) - 2, 1.0
-
-    row, row_share = bracket(index_1, slew)
-    column, column_share = bracket(index_2, load)
-    top = rows[row][column] * (1 - column_share) + rows[row][column + 1] * column_share
-    bottom = rows[row + 1][column] * (1 - column_share) + rows[row + 1][column + 1] * column_share
-    return top * (1 - row_share) + bottom * row_share
-
-
-def worst_delay(cell_group, output, slew, load):
-    """Slowest delay to one output at a point, over every arc and both edges, with its arc."""
-    best = None
-    for (pin, out, sense, edge), (index_1, index_2, rows) in tables(cell_group).items():
-        if out != output:
-            continue
-        value = interpolate(index_1, index_2, rows, slew, load)
-        if best is None or value > best[0]:
-            best = (value, f"{pin} {edge} ({sense.split('_')[0]})")
-    if best is None:
-        raise DatasheetError(f"no arc to {output}")
-    return best
-
-
-def delays_by_pin(cell_group, slew, load):
-    """Worst delay in ns from each related pin to any output at one point, with its output and edge."""
-    found = {}
-    for (pin, output, _, edge), (index_1, index_2, rows) in tables(cell_group).items():
-        value = interpolate(index_1, index_2, rows, slew, load)
-        if pin not in found or value > found[pin][0]:
-            found[pin] = (value, f"{pin} to {output}, {edge}")
-    return found
-
-
 def read_drive(path):
     """The drive bench's delays by corner, checked for the four measures at tt and ss."""
     report = read_json(path, "; run `make drive`")
@@ -259,37 +220,45 @@ def read_drive(path):
     return found
 
 
-def largest_energy(cell_group, slew, load):
-    """Largest rise plus fall internal energy of any related pin and output at a point, in fJ."""
-    found = []
-    for (index_1, index_2, rise), (_, _, fall) in energies(cell_group).values():
-        found.append(interpolate(index_1, index_2, rise, slew, load) + interpolate(index_1, index_2, fall, slew, load))
-    if not found:
-        raise DatasheetError(f"{cell_group.arguments[0]} has no internal power table")
-    return 1000 * max(found)
+def report_figure(report, name, key):
+    """One figure of a cell from the sign-off report."""
+    value = report["figures"].get(f"{name}.{key}")
+    if value is None:
+        raise DatasheetError(f"the sign-off report has no {name}.{key}")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise DatasheetError(f"the sign-off report gives {value!r} for {name}.{key}, not a number")
+    return value
 
 
 def number(value, digits=4):
     return f"{value:.{digits}g}"
 
 
-def write_cell(name, module, libraries, kit_groups, reports, swings, kit_report, runs, drive=None):
-    lines = [f"<!-- generated by {COMMAND} from the sign-off reports, the Liberty files and the benches; "
+def table_point(module):
+    """Input slew in ns and load in pF of the quoted delays and energies."""
+    return characterise.SLEWS[POINT[0]], module.LOADS[POINT[1]]
+
+
+def ports(module, direction):
+    return [port for port, kind in module.PORTS if kind == direction]
+
+
+def header_section(name, module):
+    lines = [f"<!-- generated by {COMMAND} from the sign-off report, the Liberty files and the benches; "
              "do not edit -->", f"# {name}", ""]
-    description = getattr(module, "DESCRIPTION", name)
-    lines += [description, ""]
-    inputs = [port for port, direction in module.PORTS if direction == "INPUT"]
-    outputs = [port for port, direction in module.PORTS if direction == "OUTPUT"]
+    lines += [getattr(module, "DESCRIPTION", name), ""]
 
-    # function
+    # list each output's function
     lines += ["| output | function |", "|---|---|"]
-    lines += [f"| {output} | `{module.FUNCTIONS[output]}` |" for output in outputs]
+    lines += [f"| {output} | `{module.FUNCTIONS[output]}` |" for output in ports(module, "OUTPUT")]
     lines.append("")
+    return lines
 
-    # pins
-    lines += ["## Pins", "", "Input capacitance is the charge drawn through the pin over the swing, the larger of "
-              "its side states (run C).", "",
-              "| pin | direction | tt (fF) | ss (fF) |", "|---|---|---|---|"]
+
+def pins_section(name, module, libraries):
+    lines = ["## Pins", "", "Input capacitance is the charge drawn through the pin over the swing, the larger of "
+             "its side states (run C).", "",
+             "| pin | direction | tt (fF) | ss (fF) |", "|---|---|---|---|"]
     for port, direction in module.PORTS:
         if direction == "INPUT":
             values = [float(libraries[corner].one("cell", name).one("pin", port).attributes["capacitance"]) * 1000
@@ -300,75 +269,89 @@ def write_cell(name, module, libraries, kit_groups, reports, swings, kit_report,
         else:
             lines.append(f"| {port} | supply | | |")
     lines.append("")
+    return lines
 
-    # area
-    cells_report = reports["cells"]
-    area = cells_report["figures"].get(f"{name}.area_um2")
-    wiring = cells_report["figures"].get(f"{name}.wiring_fF")
-    if area is None:
-        raise DatasheetError(f"the cells report has no {name}.area_um2")
+
+def area_section(name, module, report, kit_groups):
+    area = report_figure(report, name, "area_um2")
+    wiring = report_figure(report, name, "wiring_fF")
     kit_name = KIT_CELLS[name]
     kit_area = float(kit_groups[kit_name]["tt"].attributes["area"])
-    lines += ["## Area", "",
-              f"| | {name} | {kit_name} |", "|---|---|---|",
-              f"| width | {module.SITES} sites ({module.SITES * SITE_WIDTH:.2f} um) | |",
-              f"| area (um2) | {area:.2f} (run A) | {kit_area:.2f} (kit Liberty) |",
-              f"| ratio | {area / kit_area:.2f} | 1 |",
-              f"| wiring capacitance (fF) | {wiring:.2f} (run A) | |", ""]
+    return ["## Area", "",
+            f"| | {name} | {kit_name} |", "|---|---|---|",
+            f"| width | {module.SITES} sites ({module.SITES * SITE_WIDTH:.2f} um) | |",
+            f"| area (um2) | {area:.2f} (run A) | {kit_area:.2f} (kit Liberty) |",
+            f"| ratio | {area / kit_area:.2f} | 1 |",
+            f"| wiring capacitance (fF) | {wiring:.2f} (run A) | |", ""]
 
-    # delay
-    slew = characterise.SLEWS[POINT[0]]
-    load = module.LOADS[POINT[1]]
-    lines += ["## Delay", "",
-              f"Worst delay to each output over every arc and both edges, at {slew:g} ns input slew (20% to 80%) "
-              f"and {load * 1000:.2f} fF load (run C). The kit cell's figure is read from its own Liberty at the "
-              f"same point. The Liberty tables cover input slews of {characterise.SLEWS[0]:g} to "
-              f"{characterise.SLEWS[-1]:g} ns and loads of {module.LOADS[0] * 1000:g} to "
-              f"{module.LOADS[-1] * 1000:.1f} fF on every output.", "",
-              f"| output | tt (ns) | pin and output edge at tt | ss (ns) | {kit_name} at tt (ns) |", "|---|---|---|---|---|"]
-    for output in outputs:
+
+def delay_section(name, module, libraries, kit_groups):
+    slew, load = table_point(module)
+    kit_name = KIT_CELLS[name]
+
+    # take the worst delay to each output
+    lines = ["## Delay", "",
+             f"Worst delay to each output over every arc and both edges, at {slew:g} ns input slew (20% to 80%) "
+             f"and {load * 1000:.2f} fF load (run C). The kit cell's figure is read from its own Liberty at the "
+             f"same point. The Liberty tables cover input slews of {characterise.SLEWS[0]:g} to "
+             f"{characterise.SLEWS[-1]:g} ns and loads of {module.LOADS[0] * 1000:g} to "
+             f"{module.LOADS[-1] * 1000:.1f} fF on every output.", "",
+             f"| output | tt (ns) | pin and output edge at tt | ss (ns) | {kit_name} at tt (ns) |",
+             "|---|---|---|---|---|"]
+    for output in ports(module, "OUTPUT"):
         ours_tt, arc_tt = worst_delay(libraries["tt"].one("cell", name), output, slew, load)
         ours_ss, _ = worst_delay(libraries["ss"].one("cell", name), output, slew, load)
         kit_output = {"X": "X", "X2": "X", "Z": "X", "ZN": "X", "NEG": "X", "PP": "X"}.get(output, output)
         try:
             kit_value = f"{worst_delay(kit_groups[kit_name]['tt'], kit_output, slew, load)[0]:.4f}"
-        except DatasheetError:
+        except FigureError:
             kit_value = "no such output"
         lines.append(f"| {output} | {ours_tt:.4f} | {arc_tt} | {ours_ss:.4f} | {kit_value} |")
     lines.append("")
+
+    # take the worst delay from each input
     by_pin = {corner: delays_by_pin(libraries[corner].one("cell", name), slew, load) for corner in ("tt", "ss")}
     lines += ["Worst delay from each input to any output at the same point (run C).", "",
               "| input | output and edge at tt | tt (ns) | ss (ns) |", "|---|---|---|---|"]
-    for pin in inputs:
+    for pin in ports(module, "INPUT"):
         if pin not in by_pin["tt"] or pin not in by_pin["ss"]:
             raise DatasheetError(f"{name} has no timing arc from {pin}")
         lines.append(f"| {pin} | {by_pin['tt'][pin][1]} | {by_pin['tt'][pin][0]:.4f} | {by_pin['ss'][pin][0]:.4f} |")
     lines.append("")
-    if drive is not None:
-        ohms = drive["source_ohms"] / 1000
-        lines += [f"## Select delay with a driven a-line", "",
-                  f"One a-line feeds the A input of a {name} in each partial-product row, so the drive bench "
-                  f"(run D) drives the A and AM lines of four extracted cells through {ohms:g} kohm, or directly, "
-                  f"and swaps X and X2 of all four at once. The delays run from the select pin's 50% point to PP's "
-                  f"at {slew:g} ns slew and {load * 1000:.2f} fF, in ps. The plan's second review estimated about "
-                  f"69 ps more for a select stage that passes A itself through its transmission gates, which "
-                  f"this bench would show as the difference.", "",
-                  f"| arc | corner | ideal source | {ohms:g} kohm | difference |", "|---|---|---|---|---|"]
-        for arc, label in (("x_rise", "X rises, PP rises"), ("x2_rise", "X2 rises, PP falls")):
-            for corner in ("tt", "ss"):
-                ideal, driven = drive[corner][f"{arc}_ideal_ps"], drive[corner][f"{arc}_source_ps"]
-                lines.append(f"| {label} | {corner} | {ideal:.1f} | {driven:.1f} | "
-                             f"{100 * (driven - ideal) / ideal:+.1f}% |")
-        lines.append("")
+    return lines
 
-    # energy
-    lines += ["## Energy", "",
-              "Rise plus fall internal energy of each related pin and output, from the supplies less leakage and "
-              "the load's C V squared, at the same point (run C), in fJ. A step that moves several outputs shares "
-              "its energy equally among them, so the energy of one input step is the sum over the outputs that it "
-              "moves. Each figure is the largest share over the side states that the Liberty table was filled "
-              "from.", "",
-              "| related pin | output | tt | ss |", "|---|---|---|---|"]
+
+def a_line_section(name, module, drive):
+    if drive is None:
+        return []
+    slew, load = table_point(module)
+    ohms = drive["source_ohms"] / 1000
+    lines = ["## Select delay with a driven a-line", "",
+             f"One a-line feeds the A input of a {name} in each partial-product row, so the drive bench "
+             f"(run D) drives the A and AM lines of four extracted cells through {ohms:g} kohm, or directly, "
+             f"and swaps X and X2 of all four at once. The delays run from the select pin's 50% point to PP's "
+             f"at {slew:g} ns slew and {load * 1000:.2f} fF, in ps. The plan's second review estimated about "
+             f"69 ps more for a select stage that passes A itself through its transmission gates, which "
+             f"this bench would show as the difference.", "",
+             f"| arc | corner | ideal source | {ohms:g} kohm | difference |", "|---|---|---|---|---|"]
+    for arc, label in (("x_rise", "X rises, PP rises"), ("x2_rise", "X2 rises, PP falls")):
+        for corner in ("tt", "ss"):
+            ideal, driven = drive[corner][f"{arc}_ideal_ps"], drive[corner][f"{arc}_source_ps"]
+            lines.append(f"| {label} | {corner} | {ideal:.1f} | {driven:.1f} | "
+                         f"{100 * (driven - ideal) / ideal:+.1f}% |")
+    lines.append("")
+    return lines
+
+
+def energy_section(name, module, libraries):
+    slew, load = table_point(module)
+    lines = ["## Energy", "",
+             "Rise plus fall internal energy of each related pin and output, from the supplies less leakage and "
+             "the load's C V squared, at the same point (run C), in fJ. A step that moves several outputs shares "
+             "its energy equally among them, so the energy of one input step is the sum over the outputs that it "
+             "moves. Each figure is the largest share over the side states that the Liberty table was filled "
+             "from.", "",
+             "| related pin | output | tt | ss |", "|---|---|---|---|"]
     tt_energy = energies(libraries["tt"].one("cell", name))
     ss_energy = energies(libraries["ss"].one("cell", name))
     for (pin, output) in sorted(tt_energy):
@@ -379,78 +362,90 @@ def write_cell(name, module, libraries, kit_groups, reports, swings, kit_report,
                                   + interpolate(index_1, index_2, fall, slew, load)))
         lines.append(f"| {pin} | {output} | {values[0]:.2f} | {values[1]:.2f} |")
     lines.append("")
+    return lines
 
-    # leakage
-    lines += ["## Leakage", "", "Over every input state, in nW (run C).", "",
-              "| corner | least | mean | largest |", "|---|---|---|---|"]
+
+def leakage_section(name, libraries):
+    lines = ["## Leakage", "", "Over every input state, in nW (run C).", "",
+             "| corner | least | mean | largest |", "|---|---|---|---|"]
     for corner in ("tt", "ss"):
         cell_group = libraries[corner].one("cell", name)
         values = [float(group.attributes["value"]) for group in cell_group.find("leakage_power")]
         lines.append(f"| {corner} | {min(values):.3g} | {sum(values) / len(values):.3g} | {max(values):.3g} |")
     lines.append("")
+    return lines
 
-    # swing
-    lines += ["## Swing", "",
-              "High level minus low level of every node that the swing bench probes, in % of VDD. The "
-              "specification asks at least 50% at a reduced-swing node and 90% at an output.", "",
-              "| node | kind | " + " | ".join(f"{corner} (run {run})" for corner, run, _ in swings) + " |",
-              "|---|---|" + "---|" * len(swings)]
-    nodes = [key for key in swings[0][2][0] if key[0] == name]
+
+def swing_section(name, swings):
+    first, sample = next(iter(swings.values()))
+    lines = ["## Swing", "",
+             "High level minus low level of every node that the swing bench probes, in % of VDD. The "
+             "specification asks at least 50% at a reduced-swing node and 90% at an output.", "",
+             "| node | kind | " + " | ".join(f"{corner} (run A)" for corner in swings) + " |",
+             "|---|---|" + "---|" * len(swings)]
+    nodes = [key for key in first if key[0] == name]
     if not nodes:
         raise DatasheetError(f"the swing bench printed no node of {name}")
     for key in nodes:
-        kind = swings[0][2][0][key]["kind"]
         values = []
-        for corner, _, (levels, _) in swings:
+        for corner, (levels, _) in swings.items():
             if key not in levels:
                 raise DatasheetError(f"the swing bench at {corner} printed no level of {key[1]}")
             values.append(f"{levels[key]['swing']:.2f}")
-        lines.append(f"| {key[1]} | {kind} | " + " | ".join(values) + " |")
-    reduced = [key[1] for key in nodes if swings[0][2][0][key]["kind"].startswith("reduced-swing")]
+        lines.append(f"| {key[1]} | {first[key]['kind']} | " + " | ".join(values) + " |")
+
+    # name the reduced-swing nodes and the sampling time
+    reduced = [key[1] for key in nodes if first[key]["kind"].startswith("reduced-swing")]
     if reduced:
         lines += ["", f"Reduced-swing nodes: {', '.join(reduced)}."]
     else:
         lines += ["", f"{name} has no reduced-swing node, so its inner nodes are those that drive a gate."]
-    lines += [f"The levels are sampled {swings[0][2][1]}.", ""]
+    lines += [f"The levels are sampled {sample}.", ""]
+    return lines
 
-    # kit point
+
+def kit_point_section(name, kit_report):
     pair = kit_pair(kit_report, name)
     point = kit_report["kit_point"]
-    if point["cell"] == pair["kit"]:
-        leaf_rows = {row["edge"]: row for row in pair["cells"][name]["corners"][point["corner"]]["timing"]
-                     if (row["pin"], row["output"], row["sense"]) == (point["pin"], point["output"], point["sense"])}
-        if sorted(leaf_rows) != ["fall", "rise"]:
-            raise DatasheetError(f"the kit report has no {name} arc from {point['pin']} to {point['output']}")
-        short = point["cell"].replace("sky130_fd_sc_hd__", "")
-        lines += [f"## The kit's {short} against its own Liberty", "",
-                  f"{point['cell']}, extracted by `signoff extract` and characterised by the same code, from "
-                  f"{point['pin']} to {point['output']} ({point['sense']}) at {point['corner']}, beside the kit's own "
-                  f"Liberty and {name} at the same point, both on {kit.STYLES[point['style']]} netlists (run K).", "",
-                  f"| table | slew (ns) | load (fF) | {short} here (ns) | {short} kit Liberty (ns) | difference | "
-                  f"{name} (ns) |", "|---|---|---|---|---|---|---|"]
-        for row in point["rows"]:
-            edge = "rise" if "rise" in row["table"] else "fall"
-            figure = "delay_ns" if row["table"].startswith("cell_") else "slew_ns"
-            verdict = "" if row["agrees"] else f" (over {point['limit_pct']:g}%, a listed miss)"
-            lines.append(f"| {row['table']} | {row['slew_ns']:.4g} | {row['load_pf'] * 1000:.2f} | "
-                         f"{row['ours_ns']:.4f} | {row['kit_ns']:.4f} | {row['difference_pct']:+.1f}%{verdict} | "
-                         f"{leaf_rows[edge][figure]:.4f} |")
-        lines.append("")
+    if point["cell"] != pair["kit"]:
+        return []
+    leaf_rows = {row["edge"]: row for row in pair["cells"][name]["corners"][point["corner"]]["timing"]
+                 if (row["pin"], row["output"], row["sense"]) == (point["pin"], point["output"], point["sense"])}
+    if sorted(leaf_rows) != ["fall", "rise"]:
+        raise DatasheetError(f"the kit report has no {name} arc from {point['pin']} to {point['output']}")
+    short = point["cell"].replace("sky130_fd_sc_hd__", "")
+    lines = [f"## The kit's {short} against its own Liberty", "",
+             f"{point['cell']}, extracted by `signoff extract` and characterised by the same code, from "
+             f"{point['pin']} to {point['output']} ({point['sense']}) at {point['corner']}, beside the kit's own "
+             f"Liberty and {name} at the same point, both on {kit.STYLES[point['style']]} netlists (run K).", "",
+             f"| table | slew (ns) | load (fF) | {short} here (ns) | {short} kit Liberty (ns) | difference | "
+             f"{name} (ns) |", "|---|---|---|---|---|---|---|"]
+    for row in point["rows"]:
+        edge = "rise" if "rise" in row["table"] else "fall"
+        figure = "delay_ns" if row["table"].startswith("cell_") else "slew_ns"
+        verdict = "" if row["agrees"] else f" (over {point['limit_pct']:g}%, a listed miss)"
+        lines.append(f"| {row['table']} | {row['slew_ns']:.4g} | {row['load_pf'] * 1000:.2f} | "
+                     f"{row['ours_ns']:.4f} | {row['kit_ns']:.4f} | {row['difference_pct']:+.1f}%{verdict} | "
+                     f"{leaf_rows[edge][figure]:.4f} |")
+    lines.append("")
+    return lines
 
-    # against the nearest kit cell
-    style = kit.STYLES[pair["style"]]
+
+def kit_cell_section(name, module, kit_report):
+    pair = kit_pair(kit_report, name)
+    kit_name = KIT_CELLS[name]
     if pair["style"] == "c":
         why = (f"`signoff extract` writes the kit's cells without resistance, so {name} is extracted once more in "
                f"that style for this table, and its figures here differ from the RC figures above.")
     else:
         why = "Both netlists hold resistance as well as capacitance."
-    lines += ["## Against the kit cell", "",
-              f"{name} and {kit_name} are characterised by the same code at the same table point, on {style} "
-              f"netlists from `signoff extract` (run K). {why} Each delay is the slowest side state of its arc, each "
-              f"energy the largest share over the side states, and the leakage and input capacitance are taken as "
-              f"in the Liberty. The last column is the kit's own Liberty at the same point, which another flow "
-              f"characterised, and is context only.", "",
-              f"| figure | corner | {name} | {kit_name} | ratio | {kit_name} Liberty |", "|---|---|---|---|---|---|"]
+    lines = ["## Against the kit cell", "",
+             f"{name} and {kit_name} are characterised by the same code at the same table point, on "
+             f"{kit.STYLES[pair['style']]} netlists from `signoff extract` (run K). {why} Each delay is the slowest "
+             f"side state of its arc, each energy the largest share over the side states, and the leakage and input "
+             f"capacitance are taken as in the Liberty. The last column is the kit's own Liberty at the same point, "
+             f"which another flow characterised, and is context only.", "",
+             f"| figure | corner | {name} | {kit_name} | ratio | {kit_name} Liberty |", "|---|---|---|---|---|---|"]
     for corner in ("tt", "ss"):
         ours = pair["cells"][name]["corners"][corner]
         theirs = pair["cells"][kit_name]["corners"][corner]
@@ -471,23 +466,38 @@ def write_cell(name, module, libraries, kit_groups, reports, swings, kit_report,
             lines.append(f"| {label} | {corner} | {cells[0]} | {cells[1]} | {values[0] / values[1]:.2f} | "
                          f"{number(context)} |")
     lines.append("")
+
+    # add the cell's own note with the measured energy ratio
     note = getattr(module, "DATASHEET_NOTE", None)
     if note:
         lines += [" ".join(note.split()).replace("{energy}", energy_sentence(pair)), ""]
+    return lines
 
-    # sign-off
-    lines += ["## Sign-off", "", "| check | result (run A) |", "|---|---|"]
-    for check, status in sorted(check_status(cells_report, name).items()):
-        lines.append(f"| {check} | {status} |")
+
+def signoff_section(name, report, runs):
+    statuses = check_status(report, name)
+    if not statuses:
+        raise DatasheetError(f"the sign-off report judged no check of {name}")
+    lines = ["## Sign-off", "", "| check | result (run A) |", "|---|---|"]
+    lines += [f"| {check} | {status} |" for check, status in sorted(statuses.items())]
     lines += ["", "## Runs", "", "| run | command | made |", "|---|---|---|"]
     lines += [f"| {run} | {command} | {made} |" for run, command, made in runs]
     lines.append("")
-    return "\n".join(lines)
+    return lines
+
+
+def write_cell(name, module, libraries, kit_groups, report, swings, kit_report, runs, drive=None):
+    """The Markdown datasheet of one logic cell, joined from its sections in order."""
+    sections = [header_section(name, module), pins_section(name, module, libraries),
+                area_section(name, module, report, kit_groups), delay_section(name, module, libraries, kit_groups),
+                a_line_section(name, module, drive), energy_section(name, module, libraries),
+                leakage_section(name, libraries), swing_section(name, swings), kit_point_section(name, kit_report),
+                kit_cell_section(name, module, kit_report), signoff_section(name, report, runs)]
+    return "\n".join(line for section in sections for line in section)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Write doc/cells/CELL.md for every logic cell.")
-    parser.add_argument("--cells-report", default="build/signoff/cells/report.json")
     parser.add_argument("--corners-report", default="build/signoff/corners/report.json")
     parser.add_argument("--lib", default="lib")
     parser.add_argument("--kit-point", default="build/kit/kit_point.json")
@@ -495,7 +505,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/cells")
     args = parser.parse_args(argv)
     try:
-        reports = {"cells": read_report(args.cells_report), "corners": read_report(args.corners_report)}
+        report, swings = read_signoff(args.corners_report)
         libraries, library_files = {}, {}
         for corner in ("tt", "ss"):
             path = os.path.join(args.lib, CORNERS[corner].lib_file)
@@ -506,23 +516,8 @@ def main(argv=None):
             kit_groups[kit_name] = {"tt": liberty.parse(liberty.cell_text(kit_library(CORNERS["tt"]), kit_name))}
         kit_report = read_kit_report(args.kit_point)
 
-        # swing levels at every corner of both runs
-        swings = []
-        for label, run, report_path in (("cells", "A", args.cells_report), ("corners", "B", args.corners_report)):
-            folder = Path(report_path).parent / "spec" / "swing"
-            found = [path.name for path in folder.iterdir()] if folder.is_dir() else []
-            corners = [name for name in CORNERS if name in found] + sorted(set(found) - set(CORNERS))
-            if not corners:
-                raise DatasheetError(f"{folder} holds no swing bench run")
-            for corner in corners:
-                if label == "corners" and corner in ("tt", "ss"):
-                    continue
-                swings.append((corner, run, read_swing(folder / corner / "post.log")))
-
         runs = [
-            ("A", "`signoff run signoff/cells.toml`", f"verdict {reports['cells']['verdict']}, report of "
-             f"{modified(args.cells_report)} {commit(args.cells_report)}"),
-            ("B", "`signoff run signoff/corners.toml`", f"verdict {reports['corners']['verdict']}, report of "
+            ("A", "`signoff run signoff/corners.toml`", f"verdict {report['verdict']}, report of "
              f"{modified(args.corners_report)} {commit(args.corners_report)}"),
             ("C", "`jetboothtile char --corners tt,ss`",
              ", ".join(f"{shown(path)} (sha256 {digest(path)})" for path in library_files.values())),
@@ -537,7 +532,7 @@ def main(argv=None):
         for name, module in CELLS.items():
             if not getattr(module, "FUNCTIONS", None):
                 continue
-            text = write_cell(name, module, libraries, kit_groups, reports, swings, kit_report, runs,
+            text = write_cell(name, module, libraries, kit_groups, report, swings, kit_report, runs,
                               drive if getattr(module, "DRIVE_BENCH", False) else None)
             path = os.path.join(args.out, f"{name}.md")
             with open(path, "w") as handle:

@@ -700,6 +700,25 @@ def test_step_keys_of_the_two_directions_differ():
     assert STEP_UP.longest == pytest.approx(spice.STEP_SHARE * 1e-9, rel=1e-12)
 
 
+def test_step_largest_time_step_replaces_the_share_of_the_hold(tmp_path):
+    fixed = spice.Step("A", "Y", (), 60 * PS, 5e-15, True, 1e-9, largest=1.5 * PS)
+    assert fixed.longest == 1.5 * PS
+    assert fixed.key == STEP_UP.key and fixed.stop == STEP_UP.stop
+
+    # check the tran lines, the step without it keeping a tenth of its hold
+    decks = {}
+    for name, job in (("fixed", fixed), ("share", STEP_UP)):
+        path = tmp_path / f"{name}.sp"
+        spice.write_deck(path, "INV_T", TT, "/kit/models.spice", "/extracted/INV_T.spice",
+                         ["A", "Y", "VGND", "VNB", "VPB", "VPWR"], ["A"], ["Y"], [job])
+        decks[name] = path.read_text().splitlines()
+    stop = spice.number(STEP_UP.stop)
+    assert f"tran 1.5e-12 {stop} 0 1.5e-12" in decks["fixed"]
+    assert f"tran 1e-10 {stop} 0 1e-10" in decks["share"]
+    assert [line for line in decks["fixed"] if not line.startswith("tran")] == [
+        line for line in decks["share"] if not line.startswith("tran")]
+
+
 DECK_PORTS = ["A", "B", "C", "S", "VGND", "VNB", "VPB", "VPWR"]
 DECK_JOBS = [
     spice.Step("A", "S", state(B=0), 60 * PS, 2e-15, True, 1e-9),

@@ -81,14 +81,14 @@ def test_one_cell_without_lef(tmp_path):
 # characterisation
 
 def test_char_refuses_an_unknown_corner(tmp_path):
-    result = run("char", "--corners", "tt,nokit", "--out", str(tmp_path / "lib"))
+    result = run("char", "--corners", "tt,nokit", "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"))
     assert result.returncode != 0
     assert "nokit" in result.stderr and len(result.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "lib").exists()
 
 
 def test_char_refuses_an_unknown_cell(tmp_path):
-    result = run("char", "--cell", "nokit", "--out", str(tmp_path / "lib"))
+    result = run("char", "--cell", "nokit", "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"))
     assert result.returncode != 0
     assert "nokit" in result.stderr and len(result.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "lib").exists()
@@ -96,7 +96,8 @@ def test_char_refuses_an_unknown_cell(tmp_path):
 
 def test_char_without_the_kit_fails(tmp_path):
     environment = dict(os.environ, PYTHONPATH=str(ROOT), PDK_ROOT=str(tmp_path / "nokit"))
-    result = subprocess.run([sys.executable, "-m", "jetboothtile.cli", "char", "--out", str(tmp_path / "lib")],
+    result = subprocess.run([sys.executable, "-m", "jetboothtile.cli", "char", "--work", str(tmp_path / "work"),
+                             "--out", str(tmp_path / "lib")],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode != 0
     assert "no combined models" in result.stderr

@@ -2,12 +2,16 @@
 
 import json
 import os
+import shutil
 import subprocess
+import sys
 
 import pytest
 
+from conftest import ROOT
 from jetboothtile import datasheet
-from jetboothtile.char import liberty
+from jetboothtile.char import figures, kit, liberty
+from jetboothtile.char.corners import CORNERS
 
 INDEX = [0.01, 0.1]
 LOADS = [0.001, 0.01]
@@ -29,18 +33,31 @@ def cell(first, second):
     return arcs_to_y([("A", "positive_unate", first), ("B", "positive_unate", second)])
 
 
+# the characteriser without the datasheets
+
+def test_characteriser_loads_without_the_datasheets():
+    code = ("import pkgutil, sys, importlib, jetboothtile.char as char\n"
+            "for module in pkgutil.iter_modules(char.__path__):\n"
+            "    importlib.import_module(f'jetboothtile.char.{module.name}')\n"
+            "print(' '.join(sorted(name for name in sys.modules if name.startswith('jetboothtile'))))")
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
+    print(result.stdout)
+    assert "jetboothtile.char.kit" in result.stdout.split() and "jetboothtile.char.figures" in result.stdout.split()
+    assert "jetboothtile.datasheet" not in result.stdout.split()
+
+
 # interpolation
 
 def test_interpolation_inside_the_index():
     rows = [[1.0, 2.0], [3.0, 4.0]]
-    assert datasheet.interpolate(INDEX, LOADS, rows, 0.055, 0.0055) == pytest.approx(2.5)
-    assert datasheet.interpolate(INDEX, LOADS, rows, 0.01, 0.01) == pytest.approx(2.0)
+    assert figures.interpolate(INDEX, LOADS, rows, 0.055, 0.0055) == pytest.approx(2.5)
+    assert figures.interpolate(INDEX, LOADS, rows, 0.01, 0.01) == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("slew, load", [(0.0099, 0.005), (0.1001, 0.005), (0.05, 0.0009), (0.05, 0.0101)])
 def test_interpolation_just_outside_the_index_fails(slew, load):
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.interpolate(INDEX, LOADS, [[1.0, 2.0], [3.0, 4.0]], slew, load)
+    with pytest.raises(figures.FigureError):
+        figures.interpolate(INDEX, LOADS, [[1.0, 2.0], [3.0, 4.0]], slew, load)
 
 
 # worst delay
@@ -50,14 +67,14 @@ def test_interpolation_just_outside_the_index_fails(slew, load):
     ([[2.0, 2.0], [2.0, 2.0]], [[1.0, 1.0], [1.0, 1.0]], "A"),
 ])
 def test_worst_delay_takes_the_slower_arc_in_either_order(first, second, pin):
-    value, arc = datasheet.worst_delay(cell(first, second), "Y", 0.05, 0.005)
+    value, arc = figures.worst_delay(cell(first, second), "Y", 0.05, 0.005)
     assert value == pytest.approx(2.0)
     assert arc.startswith(pin)
 
 
 def test_worst_delay_to_a_missing_output_fails():
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.worst_delay(cell([[1.0, 1.0], [1.0, 1.0]], [[2.0, 2.0], [2.0, 2.0]]), "Z", 0.05, 0.005)
+    with pytest.raises(figures.FigureError):
+        figures.worst_delay(cell([[1.0, 1.0], [1.0, 1.0]], [[2.0, 2.0], [2.0, 2.0]]), "Z", 0.05, 0.005)
 
 
 # largest energy
@@ -81,18 +98,18 @@ RISING = [[0.004, 0.004], [0.030, 0.030]]
 @pytest.mark.parametrize("first, second", [((FLAT, FLAT), (RISING, RISING)), ((RISING, RISING), (FLAT, FLAT))])
 def test_largest_energy_takes_the_larger_pin_in_either_order(first, second):
     # the flat tables are larger at the fast slew and the rising ones at the slow slew
-    assert datasheet.largest_energy(powered(first, second), 0.01, 0.005) == pytest.approx(20.0)
-    assert datasheet.largest_energy(powered(first, second), 0.1, 0.005) == pytest.approx(60.0)
+    assert figures.largest_energy(powered(first, second), 0.01, 0.005) == pytest.approx(20.0)
+    assert figures.largest_energy(powered(first, second), 0.1, 0.005) == pytest.approx(60.0)
 
 
 def test_largest_energy_adds_rise_and_fall():
     cell_group = powered((FLAT, RISING), (FLAT, FLAT))
-    assert datasheet.largest_energy(cell_group, 0.1, 0.005) == pytest.approx(40.0)
+    assert figures.largest_energy(cell_group, 0.1, 0.005) == pytest.approx(40.0)
 
 
 def test_largest_energy_without_power_fails():
-    with pytest.raises(datasheet.DatasheetError, match="no internal power"):
-        datasheet.largest_energy(cell([[1.0, 1.0], [1.0, 1.0]], [[2.0, 2.0], [2.0, 2.0]]), 0.05, 0.005)
+    with pytest.raises(figures.FigureError, match="no internal power"):
+        figures.largest_energy(cell([[1.0, 1.0], [1.0, 1.0]], [[2.0, 2.0], [2.0, 2.0]]), 0.05, 0.005)
 
 
 # swing bench output
@@ -127,10 +144,64 @@ def test_missing_swing_log_fails(tmp_path):
 
 # sign-off report
 
-def test_report_without_figures_fails(tmp_path):
+LEAVES = ("FA_X1", "BENC", "BSEL")
+
+
+def signoff_report():
+    """A made-up report of one sign-off run that judged every logic cell."""
+    values = {}
+    for position, name in enumerate(LEAVES):
+        values[f"{name}.area_um2"] = 25.024 + 10 * position
+        values[f"{name}.wiring_fF"] = 10.6 + position
+    items = [{"name": f"{name}/{corner}", "status": "pass"} for name in LEAVES for corner in CORNERS]
+    checks = {check: {"items": [dict(item) for item in items]} for check in ("drc", "lvs", "swing")}
+    return {"verdict": "OPEN", "figures": values, "checks": checks}
+
+
+def swing_log(corner):
+    """A made-up swing bench log with one inner node and one output of every logic cell."""
+    offset = list(CORNERS).index(corner)
+    lines = ["swing: levels sampled at the end of each 100 ns step"]
+    for name in LEAVES:
+        for node, kind, swing in (("inner_n", "inner", 99.5 - offset), ("OUT", "output", 98.25 - offset)):
+            lines.append(f"swing: {name} {node} {kind}, lowest high 1.6000 V, highest low 0.0000 V, "
+                         f"swing {swing:.3f} % of VDD")
+    return "\n".join(lines) + "\n"
+
+
+def signoff_run(folder, corners=tuple(CORNERS)):
+    """A made-up sign-off run in folder: its report and the swing bench's log at each given corner."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "report.json"
+    path.write_text(json.dumps(signoff_report()))
+    for corner in corners:
+        (folder / "spec" / "swing" / corner).mkdir(parents=True)
+        (folder / "spec" / "swing" / corner / "post.log").write_text(swing_log(corner))
+    return path
+
+
+def test_signoff_run_is_read_at_every_corner(tmp_path):
+    report, swings = datasheet.read_signoff(signoff_run(tmp_path / "corners"))
+    print(f"verdict {report['verdict']}, swing at {', '.join(swings)}")
+    assert list(swings) == list(CORNERS)
+    for position, corner in enumerate(CORNERS):
+        levels, sample = swings[corner]
+        assert levels[("BENC", "OUT")]["swing"] == pytest.approx(98.25 - position)
+        assert sample == "at the end of each 100 ns step"
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="signoff run signoff/corners.toml"):
+        datasheet.read_signoff(tmp_path / "corners" / "report.json")
+
+
+@pytest.mark.parametrize("section", ["verdict", "figures", "checks"])
+def test_report_without_a_section_fails(tmp_path, section):
+    report = signoff_report()
+    del report[section]
     path = tmp_path / "report.json"
-    path.write_text(json.dumps({"verdict": "PASS", "checks": {}}))
-    with pytest.raises(datasheet.DatasheetError, match="figures"):
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match=section):
         datasheet.read_report(path)
 
 
@@ -139,6 +210,99 @@ def test_garbled_report_fails(tmp_path):
     path.write_text("{verdict")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_report(path)
+
+
+@pytest.mark.parametrize("edit", ["list", "verdict", "figures", "checks", "check", "items", "item", "name"])
+def test_report_with_a_garbled_section_fails(tmp_path, edit):
+    report = signoff_report()
+    if edit == "list":
+        report = [report]
+    elif edit == "verdict":
+        report["verdict"] = 1
+    elif edit == "figures":
+        report["figures"] = list(report["figures"])
+    elif edit == "checks":
+        report["checks"] = "drc lvs"
+    elif edit == "check":
+        report["checks"]["drc"] = "pass"
+    elif edit == "items":
+        report["checks"]["drc"]["items"] = {"FA_X1/tt": "pass"}
+    elif edit == "item":
+        report["checks"]["drc"]["items"][0] = "FA_X1/tt"
+    else:
+        report["checks"]["drc"]["items"][0]["name"] = 7
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError) as failure:
+        datasheet.read_report(path)
+    print(f"{edit}: {failure.value}")
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_swing_run_missing_a_corner_fails(tmp_path, corner):
+    path = signoff_run(tmp_path / "corners", corners=[name for name in CORNERS if name != corner])
+    with pytest.raises(datasheet.DatasheetError, match=f"no swing bench run at {corner}$"):
+        datasheet.read_signoff(path)
+
+
+def test_signoff_run_without_the_swing_bench_fails(tmp_path):
+    path = signoff_run(tmp_path / "corners", corners=())
+    with pytest.raises(datasheet.DatasheetError, match="no swing bench run at tt, ss, ss_n40C_1v60, ff_n40C_1v95"):
+        datasheet.read_signoff(path)
+
+
+def test_garbled_swing_log_at_one_corner_fails(tmp_path):
+    path = signoff_run(tmp_path / "corners")
+    (tmp_path / "corners" / "spec" / "swing" / "ff_n40C_1v95" / "post.log").write_text("swing: levels sampled\n")
+    with pytest.raises(datasheet.DatasheetError, match="ff_n40C_1v95"):
+        datasheet.read_signoff(path)
+
+
+# figures and checks of one cell
+
+def test_cell_figure_is_read():
+    assert datasheet.report_figure(signoff_report(), "BENC", "wiring_fF") == pytest.approx(11.6)
+
+
+@pytest.mark.parametrize("key, value", [("area_um2", None), ("wiring_fF", None), ("wiring_fF", "10.6"),
+                                        ("area_um2", True), ("area_um2", float("nan"))])
+def test_missing_or_garbled_cell_figure_fails(key, value):
+    report = signoff_report()
+    if value is None:
+        del report["figures"][f"FA_X1.{key}"]
+    else:
+        report["figures"][f"FA_X1.{key}"] = value
+    with pytest.raises(datasheet.DatasheetError, match=f"FA_X1.{key}"):
+        datasheet.report_figure(report, "FA_X1", key)
+
+
+@pytest.mark.parametrize("first, second", [("pass", "fail"), ("fail", "pass")])
+def test_check_fails_where_any_item_fails_in_either_order(first, second):
+    report = signoff_report()
+    report["checks"]["lvs"]["items"] = [{"name": "BSEL/tt", "status": first}, {"name": "BSEL/ss", "status": second}]
+    found = datasheet.check_status(report, "BSEL")
+    print(found)
+    assert found == {"drc": "pass", "lvs": "fail", "swing": "pass"}
+
+
+def test_cell_that_no_check_judged_fails():
+    with pytest.raises(datasheet.DatasheetError, match="judged no check of BOOTH"):
+        datasheet.signoff_section("BOOTH", signoff_report(), [])
+
+
+def test_swing_table_names_one_run_at_every_corner(tmp_path):
+    _, swings = datasheet.read_signoff(signoff_run(tmp_path / "corners"))
+    lines = datasheet.swing_section("BSEL", swings)
+    print("\n".join(lines))
+    assert "| node | kind | tt (run A) | ss (run A) | ss_n40C_1v60 (run A) | ff_n40C_1v95 (run A) |" in lines
+    assert "| OUT | output | 98.25 | 97.25 | 96.25 | 95.25 |" in lines
+
+
+def test_swing_table_without_a_level_at_one_corner_fails(tmp_path):
+    _, swings = datasheet.read_signoff(signoff_run(tmp_path / "corners"))
+    del swings["ss_n40C_1v60"][0][("FA_X1", "OUT")]
+    with pytest.raises(datasheet.DatasheetError, match="at ss_n40C_1v60 printed no level of OUT"):
+        datasheet.swing_section("FA_X1", swings)
 
 
 # report of the kit comparison
@@ -288,15 +452,15 @@ def senses(positive, negative):
     ([[3.0, 3.0], [3.0, 3.0]], [[1.0, 1.0], [1.0, 1.0]]),
 ])
 def test_delay_of_an_input_is_its_slowest_arc_in_either_order(positive, negative):
-    found = datasheet.delays_by_pin(senses(positive, negative), 0.05, 0.005)
+    found = figures.delays_by_pin(senses(positive, negative), 0.05, 0.005)
     print(f"A: {found['A']}")
     assert found["A"][0] == pytest.approx(3.0)
     assert found["A"][1].startswith("A to Y")
 
 
 def test_delay_of_an_input_outside_the_index_fails():
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.delays_by_pin(senses([[1.0, 1.0], [1.0, 1.0]], [[3.0, 3.0], [3.0, 3.0]]), 0.2, 0.005)
+    with pytest.raises(figures.FigureError):
+        figures.delays_by_pin(senses([[1.0, 1.0], [1.0, 1.0]], [[3.0, 3.0], [3.0, 3.0]]), 0.2, 0.005)
 
 
 # drive bench report
@@ -329,3 +493,77 @@ def test_broken_drive_report_fails(tmp_path, edit):
         datasheet.read_drive(path)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_drive(tmp_path / "none.json")
+
+
+# datasheets from one sign-off run
+
+def paired_kit_report():
+    """A made-up kit report of every pair, whose kit point is of a cell that no pair holds."""
+    listed = dict(worst_delay_ns=0.2, worst_arc="A rise (positive) to Y", largest_energy_fj=20.0, leakage_nw=0.01,
+                  capacitance_ff={"A": 2.0})
+    pairs = []
+    for leaf, kit_name in kit.PAIRS.items():
+        cells = {leaf: dict(netlist=f"build/extracted_c/{leaf}.spice", style="c",
+                            corners=cell_figures(0.1, 30.0, {"A": 3.0})),
+                 kit_name: dict(netlist=f"build/extracted/{kit_name}.spice", style="c",
+                                corners=cell_figures(0.3, 40.0, {"A": 4.0}))}
+        pairs.append(dict(leaf=leaf, kit=kit_name, style="c", cells=cells, liberty={"tt": listed, "ss": listed}))
+    return dict(pairs=pairs, kit_point=dict(cell="sky130_fd_sc_hd__inv_1", rows=[dict(table="cell_rise")]))
+
+
+def datasheet_inputs(tmp_path):
+    """Every input of the datasheets in a checkout, written after its last commit, with the committed Liberty."""
+    checkout(tmp_path)
+    build = tmp_path / "build"
+    report = signoff_run(build / "signoff" / "corners")
+    kit_point = build / "kit" / "kit_point.json"
+    drive = build / "bench" / "drive.json"
+    for path, content in ((kit_point, paired_kit_report()), (drive, DRIVE)):
+        path.parent.mkdir()
+        path.write_text(json.dumps(content))
+    for path in (report, kit_point, drive):
+        os.utime(path, (1000000300, 1000000300))
+    return ["--corners-report", str(report), "--lib", str(ROOT / "lib"), "--kit-point", str(kit_point),
+            "--drive", str(drive), "--out", str(tmp_path / "doc")]
+
+
+def test_datasheets_name_one_signoff_run(tmp_path, capsys):
+    status = datasheet.main(datasheet_inputs(tmp_path))
+    output = capsys.readouterr()
+    print(output.out + output.err)
+    assert status == 0
+    for name in LEAVES:
+        text = (tmp_path / "doc" / f"{name}.md").read_text()
+        runs = [line for line in text.split("## Runs\n")[1].splitlines() if line.startswith("| ")][1:]
+        print(f"{name}: " + "; ".join(runs))
+        assert [line.split(" | ")[0][2:] for line in runs] == ["A", "C", "K", "D"]
+        assert runs[0].startswith("| A | `signoff run signoff/corners.toml` | verdict OPEN, report of ")
+        assert "| node | kind | tt (run A) | ss (run A) | ss_n40C_1v60 (run A) | ff_n40C_1v95 (run A) |" in text
+        assert f"| area (um2) | {25.024 + 10 * LEAVES.index(name):.2f} (run A) |" in text
+
+
+@pytest.mark.parametrize("edit", ["missing report", "garbled report", "report without checks", "missing corner"])
+def test_datasheets_from_a_broken_signoff_run_fail_in_one_line(tmp_path, capsys, edit):
+    arguments = datasheet_inputs(tmp_path)
+    folder = tmp_path / "build" / "signoff" / "corners"
+    if edit == "missing report":
+        (folder / "report.json").unlink()
+    elif edit == "garbled report":
+        (folder / "report.json").write_text('{"verdict": "OPEN", "figures": {')
+    elif edit == "report without checks":
+        report = signoff_report()
+        del report["checks"]
+        (folder / "report.json").write_text(json.dumps(report))
+    else:
+        shutil.rmtree(folder / "spec" / "swing" / "ss_n40C_1v60")
+    status = datasheet.main(arguments)
+    error = capsys.readouterr().err
+    print(f"{edit}: {error}")
+    assert status == 1
+    assert len(error.strip().splitlines()) == 1 and error.startswith("datasheets: ")
+    assert not (tmp_path / "doc").exists()
+
+
+def test_cells_report_is_no_longer_taken(tmp_path):
+    with pytest.raises(SystemExit):
+        datasheet.main(["--cells-report", str(tmp_path / "report.json")] + datasheet_inputs(tmp_path))

@@ -51,3 +51,30 @@ def test_missing_interpreter_is_refused(tmp_path):
 def test_real_interpreter_passes():
     result = python_check("python3")
     assert result.returncode == 0, result.stderr
+
+
+# CPU time of a step
+
+def cpu_time(text, wall):
+    result = subprocess.run(["awk", "-v", f"wall={wall}", "-f", str(ROOT / ".ci" / "cpu.awk")], input=text,
+                            capture_output=True, text=True, timeout=60)
+    print(f"{text!r} over {wall} s: exit {result.returncode} {result.stdout.strip()} {result.stderr.strip()}")
+    return result
+
+
+def test_cpu_time_adds_the_childrens_user_and_system_time():
+    result = cpu_time("0m0.01s 0m0.00s\n1m2.50s 0m3.25s\n", 10)
+    assert result.returncode == 0
+    assert result.stdout == "66 CPU s, 6.6 cores\n"
+
+
+def test_cpu_time_over_no_wall_time_gives_no_core_use():
+    assert cpu_time("0m0.00s 0m0.00s\n0m0.40s 0m0.10s\n", 0).stdout == "0 CPU s, 0.0 cores\n"
+
+
+@pytest.mark.parametrize("text", ["", "0m0.00s 0m0.00s\n", "0m0.00s 0m0.00s\n62.5 3.25\n",
+                                  "0m0.00s 0m0.00s\n1m2.50s\n", "0m0.00s 0m0.00s\n1m2.50s 0m3.25s 0m1.00s\n"])
+def test_cpu_time_that_cannot_be_read_fails(text):
+    result = cpu_time(text, 10)
+    assert result.returncode != 0
+    assert result.stderr

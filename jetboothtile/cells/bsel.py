@@ -143,7 +143,6 @@ def wire(cell):
     cell.li(0, (3.645, 0.76), (3.08, 0.76))
     cell.li(0, (3.08, 0.76), (3.08, 1.8))
     cell.li(0, (1.115, 0.76), (0.79, 0.76))
-    cell.li(0, (0.79, 0.76), (0.79, 0.8))
     cell.mcon(0, 1.115, 0.76, horizontal=True)
     cell.mcon(0, 3.645, 0.76, horizontal=True)
 

@@ -12,6 +12,7 @@ from types import SimpleNamespace
 
 from . import characterise, corners, liberty, spice
 from .command import workers
+from .figures import largest_energy, worst_delay
 from .liberty import LibertyError
 from .logic import when
 from .measure import MeasurementError
@@ -246,9 +247,6 @@ def worst(rows, key):
 
 def liberty_figures(cell_group, slew, load):
     """The same figures read from a Liberty cell at one point, in ns, fJ, nW and fF."""
-    # imported here because the datasheets import this module
-    from ..datasheet import largest_energy, worst_delay
-
     outputs = [pin.arguments[0] for pin in cell_group.find("pin") if pin.attributes.get("direction") == "output"]
     delays = [worst_delay(cell_group, output, slew, load) + (output,) for output in outputs]
     if not delays:

@@ -51,8 +51,9 @@ class Step:
     """One ramp of the pin from its side state, with the output loaded, held until the output settles.
 
     rising names the input's direction. hold comes from the screen's settling time for this state and
-    edge, and the largest internal time step is a share of it. Each of partners ramps with the pin, from
-    its value in the side state to the complement as the pin rises, and back as the pin falls.
+    edge, and the largest internal time step is a share of it unless largest gives one in seconds. Each
+    of partners ramps with the pin, from its value in the side state to the complement as the pin rises,
+    and back as the pin falls.
     """
 
     pin: str
@@ -63,6 +64,7 @@ class Step:
     rising: bool
     hold: float
     partners: tuple = ()
+    largest: float = None
 
     @property
     def key(self):
@@ -78,7 +80,7 @@ class Step:
 
     @property
     def longest(self):
-        return STEP_SHARE * self.hold
+        return STEP_SHARE * self.hold if self.largest is None else self.largest
 
 
 @dataclass(frozen=True)

@@ -36,7 +36,8 @@ fight in any legal state. A BSEL whose A and AM are tied low gives Z & NEG, the 
 correction bit.
 
 Each logic cell has a datasheet in doc/cells/ (FA_X1.md, BENC.md, BSEL.md) with its pins, area, delays,
-energy, leakage and swing at tt and ss, and a comparison with its nearest kit cell in which both
+energy and leakage at tt and ss, its swing at all four sign-off corners, and a comparison with its
+nearest kit cell in which both
 are characterised on capacitance-only netlists. The remaining cells of the plan are listed under
 `release:` in `signoff/pending` until they are built.
 
@@ -207,7 +208,10 @@ the number of cores: a fill point costs the time steps that the screen took for 
 input direction, times the netlist's count of devices and parasitics. Each session runs with one
 thread and seed 1, the costliest start first, and `--jobs` sets how many run at a time (the usable
 cores by default). Because the grouping depends on counts alone, the Liberty is byte-identical for
-any `--jobs` (tests/test_char_jobs.py compares `--jobs 1` with `--jobs 3` on FA_X1 at tt). The
+any `--jobs`. tests/test_char_jobs.py holds this on a two-input NAND of the library's devices at tt,
+characterised with `--jobs 1` and `--jobs 3` into 12 sessions a phase so that points share a
+session as they do in a library run: both runs must write the same session decks and the same
+Liberty bytes. The
 command prints each finished session with the points done of the points planned, and stops with a
 one-line error on a missing netlist, an ngspice error, a point that ends early or an output that
 has not settled.
@@ -255,9 +259,9 @@ Liberty (its rise and fall slews, 10.5% and 12.8% over, are listed misses), and 
 of that arc within 5% of the supply integral less C V squared of a deck written by hand
 (tests/cases/hand_energy_fa_1.sp).
 
-The datasheets in doc/cells/ are generated from the sign-off reports, the committed Liberty, the
-swing bench, the drive bench and the kit report. After `make test` and `make drive` you can write
-them again with:
+The datasheets in doc/cells/ are generated from the report of `signoff run signoff/corners.toml`
+(build/signoff/corners/report.json), the committed Liberty, the swing bench, the drive bench and
+the kit report. After `make test` and `make drive` you can write them again with:
 
 ```
 build/venv/bin/python -m jetboothtile.datasheet
@@ -268,8 +272,11 @@ build/venv/bin/python -m jetboothtile.datasheet
 The project's sign-off is the installed `signoff` command (`signoff help` explains it); the project
 needs it and does not re-implement any of its checks. `signoff/cells.toml` configures the leaf
 library at tt (1.80 V, 25 C) and ss (1.60 V, 100 C) from the locked limits in
-signoff/cells.limits.toml, and `signoff/corners.toml` adds ss at -40 C, 1.60 V and ff at -40 C,
-1.95 V. `make test` runs both.
+signoff/cells.limits.toml. It is the base of `signoff/corners.toml`, which includes it and adds
+ss at -40 C, 1.60 V and ff at -40 C, 1.95 V, so one run of corners.toml holds every check at every
+corner. `make signoff` (or `make corners`) runs it, `make test` runs it after the package tests, and
+the datasheets read its report (build/signoff/corners/report.json). You can still run
+`signoff run signoff/cells.toml` by hand for a quicker look at tt and ss alone.
 
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed
 only on items listed in `signoff/pending`, which holds every figure not yet met and a row for every
