@@ -224,6 +224,27 @@ it, with the deck's supply energy less C V squared.
 `make kit-point` characterises the kit's nearest cells beside the leaf cells (see Benches and
 datasheets).
 
+### Accuracy
+
+The Liberty's accuracy is its distance from a converged run. The characterisation study
+(doc/characterisation_study.md, section Converged comparison) runs 18 table entries of FA_X1, BENC
+and BSEL at tt and ss, every side state of each, at the characteriser's setting and at reltol 1e-7,
+trtol 0.003 and a largest step of 0.5 ps. Tightening further to reltol 1e-8, trtol 0.001 and 0.2 ps
+moves no figure by as much as 0.1%. At the characteriser's setting every delay and slew of the 18
+entries equals the committed Liberty's. The largest differences from the converged run (run 61c391a,
+2026-12-21 00:50 UTC) are the library's stated accuracy:
+
+| figure | largest difference | entry |
+|---|---|---|
+| delay | 0.73 ps (0.40%) | BENC ss, B0 to X fall, 0.65 ns slew, 0.5 fF |
+| delay near zero | 0.54 ps on 1.83 ps (29.5%) | BENC tt, B0 to X fall, 1.5 ns slew, 3.4 fF, where X falls inside the input ramp |
+| slew | 1.05 ps (2.6%) | BENC ss, B0 to X fall, 0.65 ns slew, 0.5 fF |
+| slew at a large load | 3.8 ps (0.15%) | FA_X1 ss, CIN to COUT rise, 1.5 ns slew, 156.6 fF |
+| internal energy | 5.2% (0.15 fJ) | FA_X1 ss, B to COUT rise, 1.5 ns slew, 156.6 fF, where about 3 fJ is left of 400 fJ once C V squared is taken off |
+
+Every slew of the 18 entries comes out larger at the characteriser's setting than converged. Away
+from the largest loads the energy lies within 0.7%.
+
 ## Benches and datasheets
 
 The swing bench (benches/swing.sp, written by `make swing`) walks every logic cell through every

@@ -60,15 +60,15 @@ The cheapest setting with no entry over the limit is reltol 0.0001 and trtol 0.1
 
 ## Converged comparison
 
-The run 9bd0074 with uncommitted changes to the package, 2026-12-21 00:36 UTC (`python -m jetboothtile.char.study converge`) sets the characteriser's setting beside two far tighter ones at 18 table entries. The first four are the largest moves of each kind in the tolerance tables above, and the rest are spread over the cells, corners, edges, slews and loads. Every legal side state of the entry's arc and edge is run at each setting on the same jobs. A screen at the characteriser's setting gives each state's input direction and hold, and an entry on the screen grid keeps the screen's hold, as in a library run. Each figure is the slowest state's delay, the largest slew or the largest energy share over the states.
+The run 61c391a, 2026-12-21 00:50 UTC (`python -m jetboothtile.char.study converge`) sets the characteriser's setting beside two far tighter ones at 18 table entries. The first four are the largest moves of each kind in the tolerance tables above, and the rest are spread over the cells, corners, edges, slews and loads. Every legal side state of the entry's arc and edge is run at each setting on the same jobs. A screen at the characteriser's setting gives each state's input direction and hold, and an entry on the screen grid keeps the screen's hold, as in a library run. Each figure is the slowest state's delay, the largest slew or the largest energy share over the states.
 
 | setting | reltol | trtol | largest time step | transients | time steps | CPU minutes |
 |---|---|---|---|---|---|---|
 | characteriser | 0.0001 | 0.1 | 0.1 of the hold | 49 | 7417 | 0.4 |
-| converged | 1e-06 | 0.01 | 1.5 ps | 49 | 167341 | 2.2 |
-| tighter | 1e-07 | 0.003 | 0.5 ps | 49 | 509371 | 5.9 |
+| converged | 1e-07 | 0.003 | 0.5 ps | 49 | 509371 | 5.8 |
+| tighter | 1e-08 | 0.001 | 0.2 ps | 49 | 1358372 | 14.4 |
 
-The screen covers only the arcs of these entries and took 294 transients and 1.8 CPU minutes.
+The screen covers only the arcs of these entries and took 294 transients and 1.7 CPU minutes.
 
 At the characteriser's setting every delay and slew of the 18 entries equals the committed Liberty's to its 7 printed digits.
 
@@ -78,70 +78,70 @@ The Liberty books both senses of a pin under one internal power group, so the en
 
 | cell | corner | arc | edge | slew | load | characteriser (ns) | converged (ns) | difference | tighter against converged |
 |---|---|---|---|---|---|---|---|---|---|
-| BENC | tt | B0->X negative_unate | fall | 7 (1.5 ns) | 3 (3.395 fF) | 0.001828154 | 0.002363068 | +29.260% (+0.5349 ps) | +0.197% (+0.0047 ps) |
-| BENC | ss | B0->X negative_unate | fall | 6 (0.650743 ns) | 1 (0.5 fF) | 0.1832684 | 0.1839972 | +0.398% (+0.7288 ps) | +0.003% (+0.0055 ps) |
-| FA_X1 | ss | B->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 2.155582 | 2.155222 | -0.017% (-0.3603 ps) | 0.000% (-0.0003 ps) |
-| FA_X1 | ss | CIN->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 2.164321 | 2.16416 | -0.007% (-0.1613 ps) | 0.000% (-0.0007 ps) |
-| FA_X1 | tt | A->SUM positive_unate | rise | 1 (0.01 ns) | 1 (0.5 fF) | 0.1159739 | 0.1158674 | -0.092% (-0.1065 ps) | -0.001% (-0.0017 ps) |
-| FA_X1 | tt | CIN->COUT positive_unate | fall | 3 (0.0531329 ns) | 5 (23.06 fF) | 0.3095743 | 0.3097194 | +0.047% (+0.1451 ps) | 0.000% (+0.0010 ps) |
-| FA_X1 | ss | B->SUM negative_unate | fall | 6 (0.650743 ns) | 2 (1.303 fF) | 0.4945998 | 0.4947878 | +0.038% (+0.1880 ps) | 0.000% (-0.0007 ps) |
-| FA_X1 | ss | A->SUM negative_unate | rise | 2 (0.0230506 ns) | 6 (60.08 fF) | 1.019041 | 1.018564 | -0.047% (-0.4764 ps) | 0.000% (-0.0007 ps) |
-| BENC | tt | B2->NEG positive_unate | rise | 4 (0.122474 ns) | 4 (8.848 fF) | 0.1243857 | 0.1244281 | +0.034% (+0.0425 ps) | 0.000% (+0.0003 ps) |
-| BENC | tt | B1->Z negative_unate | fall | 5 (0.282311 ns) | 2 (1.303 fF) | 0.3241224 | 0.3241488 | +0.008% (+0.0264 ps) | 0.000% (+0.0001 ps) |
-| BENC | ss | B2->X2 positive_unate | fall | 2 (0.0230506 ns) | 7 (156.6 fF) | 0.9165813 | 0.9165064 | -0.008% (-0.0749 ps) | 0.000% (-0.0002 ps) |
-| BENC | ss | B0->ZN negative_unate | rise | 7 (1.5 ns) | 4 (8.848 fF) | 1.032516 | 1.032338 | -0.017% (-0.1785 ps) | 0.000% (-0.0010 ps) |
-| BSEL | tt | X->PP positive_unate | rise | 3 (0.0531329 ns) | 3 (3.395 fF) | 0.4266847 | 0.4265689 | -0.027% (-0.1158 ps) | 0.000% (-0.0017 ps) |
-| BSEL | tt | Z->PP positive_unate | fall | 6 (0.650743 ns) | 5 (23.06 fF) | 0.2618517 | 0.2619534 | +0.039% (+0.1017 ps) | 0.000% (-0.0006 ps) |
-| BSEL | tt | NEG->PP negative_unate | fall | 7 (1.5 ns) | 7 (156.6 fF) | 1.058032 | 1.05844 | +0.039% (+0.4083 ps) | 0.000% (+0.0013 ps) |
-| BSEL | ss | A->PP positive_unate | fall | 1 (0.01 ns) | 4 (8.848 fF) | 0.5770011 | 0.5767615 | -0.042% (-0.2396 ps) | 0.000% (-0.0027 ps) |
-| BSEL | ss | ZN->PP negative_unate | rise | 4 (0.122474 ns) | 6 (60.08 fF) | 0.9076398 | 0.9071724 | -0.051% (-0.4674 ps) | 0.000% (-0.0002 ps) |
-| BSEL | ss | X2->PP negative_unate | rise | 5 (0.282311 ns) | 1 (0.5 fF) | 0.7279775 | 0.7276434 | -0.046% (-0.3341 ps) | 0.000% (-0.0022 ps) |
+| BENC | tt | B0->X negative_unate | fall | 7 (1.5 ns) | 3 (3.395 fF) | 0.001828154 | 0.002367723 | +29.514% (+0.5396 ps) | +0.021% (+0.0005 ps) |
+| BENC | ss | B0->X negative_unate | fall | 6 (0.650743 ns) | 1 (0.5 fF) | 0.1832684 | 0.1840027 | +0.401% (+0.7343 ps) | 0.000% (+0.0005 ps) |
+| FA_X1 | ss | B->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 2.155582 | 2.155222 | -0.017% (-0.3607 ps) | 0.000% (+0.0001 ps) |
+| FA_X1 | ss | CIN->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 2.164321 | 2.164159 | -0.007% (-0.1620 ps) | 0.000% (+0.0000 ps) |
+| FA_X1 | tt | A->SUM positive_unate | rise | 1 (0.01 ns) | 1 (0.5 fF) | 0.1159739 | 0.1158657 | -0.093% (-0.1082 ps) | 0.000% (-0.0002 ps) |
+| FA_X1 | tt | CIN->COUT positive_unate | fall | 3 (0.0531329 ns) | 5 (23.06 fF) | 0.3095743 | 0.3097204 | +0.047% (+0.1461 ps) | 0.000% (+0.0001 ps) |
+| FA_X1 | ss | B->SUM negative_unate | fall | 6 (0.650743 ns) | 2 (1.303 fF) | 0.4945998 | 0.4947871 | +0.038% (+0.1873 ps) | 0.000% (-0.0001 ps) |
+| FA_X1 | ss | A->SUM negative_unate | rise | 2 (0.0230506 ns) | 6 (60.08 fF) | 1.019041 | 1.018564 | -0.047% (-0.4771 ps) | 0.000% (-0.0001 ps) |
+| BENC | tt | B2->NEG positive_unate | rise | 4 (0.122474 ns) | 4 (8.848 fF) | 0.1243857 | 0.1244285 | +0.034% (+0.0428 ps) | 0.000% (+0.0000 ps) |
+| BENC | tt | B1->Z negative_unate | fall | 5 (0.282311 ns) | 2 (1.303 fF) | 0.3241224 | 0.3241489 | +0.008% (+0.0265 ps) | 0.000% (+0.0000 ps) |
+| BENC | ss | B2->X2 positive_unate | fall | 2 (0.0230506 ns) | 7 (156.6 fF) | 0.9165813 | 0.9165062 | -0.008% (-0.0751 ps) | 0.000% (-0.0001 ps) |
+| BENC | ss | B0->ZN negative_unate | rise | 7 (1.5 ns) | 4 (8.848 fF) | 1.032516 | 1.032337 | -0.017% (-0.1796 ps) | 0.000% (-0.0001 ps) |
+| BSEL | tt | X->PP positive_unate | rise | 3 (0.0531329 ns) | 3 (3.395 fF) | 0.4266847 | 0.4265673 | -0.028% (-0.1175 ps) | 0.000% (-0.0002 ps) |
+| BSEL | tt | Z->PP positive_unate | fall | 6 (0.650743 ns) | 5 (23.06 fF) | 0.2618517 | 0.2619527 | +0.039% (+0.1011 ps) | 0.000% (-0.0001 ps) |
+| BSEL | tt | NEG->PP negative_unate | fall | 7 (1.5 ns) | 7 (156.6 fF) | 1.058032 | 1.058442 | +0.039% (+0.4096 ps) | 0.000% (+0.0001 ps) |
+| BSEL | ss | A->PP positive_unate | fall | 1 (0.01 ns) | 4 (8.848 fF) | 0.5770011 | 0.5767588 | -0.042% (-0.2423 ps) | 0.000% (-0.0003 ps) |
+| BSEL | ss | ZN->PP negative_unate | rise | 4 (0.122474 ns) | 6 (60.08 fF) | 0.9076398 | 0.9071723 | -0.052% (-0.4676 ps) | 0.000% (-0.0000 ps) |
+| BSEL | ss | X2->PP negative_unate | rise | 5 (0.282311 ns) | 1 (0.5 fF) | 0.7279775 | 0.7276412 | -0.046% (-0.3363 ps) | 0.000% (-0.0002 ps) |
 
 ### Slew
 
 | cell | corner | arc | edge | slew | load | characteriser (ns) | converged (ns) | difference | tighter against converged |
 |---|---|---|---|---|---|---|---|---|---|
-| BENC | tt | B0->X negative_unate | fall | 7 (1.5 ns) | 3 (3.395 fF) | 0.1105348 | 0.1102677 | -0.242% (-0.2671 ps) | -0.004% (-0.0042 ps) |
-| BENC | ss | B0->X negative_unate | fall | 6 (0.650743 ns) | 1 (0.5 fF) | 0.04088467 | 0.03984983 | -2.531% (-1.0348 ps) | -0.027% (-0.0109 ps) |
-| FA_X1 | ss | B->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 2.505357 | 2.50198 | -0.135% (-3.3770 ps) | 0.000% (-0.0001 ps) |
-| FA_X1 | ss | CIN->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 2.504318 | 2.500525 | -0.151% (-3.7926 ps) | 0.000% (-0.0001 ps) |
-| FA_X1 | tt | A->SUM positive_unate | rise | 1 (0.01 ns) | 1 (0.5 fF) | 0.03399044 | 0.03355268 | -1.288% (-0.4378 ps) | -0.011% (-0.0038 ps) |
-| FA_X1 | tt | CIN->COUT positive_unate | fall | 3 (0.0531329 ns) | 5 (23.06 fF) | 0.1842696 | 0.1840749 | -0.106% (-0.1947 ps) | -0.001% (-0.0021 ps) |
-| FA_X1 | ss | B->SUM negative_unate | fall | 6 (0.650743 ns) | 2 (1.303 fF) | 0.05051661 | 0.0501666 | -0.693% (-0.3500 ps) | -0.008% (-0.0040 ps) |
-| FA_X1 | ss | A->SUM negative_unate | rise | 2 (0.0230506 ns) | 6 (60.08 fF) | 0.9757185 | 0.9733557 | -0.242% (-2.3628 ps) | 0.000% (-0.0005 ps) |
-| BENC | tt | B2->NEG positive_unate | rise | 4 (0.122474 ns) | 4 (8.848 fF) | 0.05815107 | 0.05807322 | -0.134% (-0.0779 ps) | -0.001% (-0.0003 ps) |
-| BENC | tt | B1->Z negative_unate | fall | 5 (0.282311 ns) | 2 (1.303 fF) | 0.01889613 | 0.0188077 | -0.468% (-0.0884 ps) | -0.007% (-0.0013 ps) |
-| BENC | ss | B2->X2 positive_unate | fall | 2 (0.0230506 ns) | 7 (156.6 fF) | 0.5198198 | 0.5193468 | -0.091% (-0.4731 ps) | 0.000% (-0.0017 ps) |
-| BENC | ss | B0->ZN negative_unate | rise | 7 (1.5 ns) | 4 (8.848 fF) | 0.09467988 | 0.09451566 | -0.173% (-0.1642 ps) | -0.002% (-0.0017 ps) |
-| BSEL | tt | X->PP positive_unate | rise | 3 (0.0531329 ns) | 3 (3.395 fF) | 0.06270254 | 0.06240379 | -0.476% (-0.2988 ps) | -0.004% (-0.0026 ps) |
-| BSEL | tt | Z->PP positive_unate | fall | 6 (0.650743 ns) | 5 (23.06 fF) | 0.1555846 | 0.1554295 | -0.100% (-0.1551 ps) | -0.001% (-0.0018 ps) |
-| BSEL | tt | NEG->PP negative_unate | fall | 7 (1.5 ns) | 7 (156.6 fF) | 1.001293 | 1.00045 | -0.084% (-0.8429 ps) | 0.000% (-0.0009 ps) |
-| BSEL | ss | A->PP positive_unate | fall | 1 (0.01 ns) | 4 (8.848 fF) | 0.1080071 | 0.1077764 | -0.214% (-0.2306 ps) | -0.001% (-0.0010 ps) |
-| BSEL | ss | ZN->PP negative_unate | rise | 4 (0.122474 ns) | 6 (60.08 fF) | 0.9739439 | 0.9718301 | -0.217% (-2.1138 ps) | 0.000% (-0.0004 ps) |
-| BSEL | ss | X2->PP negative_unate | rise | 5 (0.282311 ns) | 1 (0.5 fF) | 0.04322203 | 0.04260935 | -1.418% (-0.6127 ps) | -0.019% (-0.0082 ps) |
+| BENC | tt | B0->X negative_unate | fall | 7 (1.5 ns) | 3 (3.395 fF) | 0.1105348 | 0.1102635 | -0.245% (-0.2713 ps) | 0.000% (-0.0004 ps) |
+| BENC | ss | B0->X negative_unate | fall | 6 (0.650743 ns) | 1 (0.5 fF) | 0.04088467 | 0.03983896 | -2.558% (-1.0457 ps) | -0.003% (-0.0012 ps) |
+| FA_X1 | ss | B->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 2.505357 | 2.50198 | -0.135% (-3.3772 ps) | 0.000% (-0.0001 ps) |
+| FA_X1 | ss | CIN->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 2.504318 | 2.500525 | -0.151% (-3.7926 ps) | 0.000% (-0.0002 ps) |
+| FA_X1 | tt | A->SUM positive_unate | rise | 1 (0.01 ns) | 1 (0.5 fF) | 0.03399044 | 0.03354885 | -1.299% (-0.4416 ps) | -0.001% (-0.0004 ps) |
+| FA_X1 | tt | CIN->COUT positive_unate | fall | 3 (0.0531329 ns) | 5 (23.06 fF) | 0.1842696 | 0.1840728 | -0.107% (-0.1967 ps) | 0.000% (-0.0002 ps) |
+| FA_X1 | ss | B->SUM negative_unate | fall | 6 (0.650743 ns) | 2 (1.303 fF) | 0.05051661 | 0.05016257 | -0.701% (-0.3540 ps) | -0.001% (-0.0003 ps) |
+| FA_X1 | ss | A->SUM negative_unate | rise | 2 (0.0230506 ns) | 6 (60.08 fF) | 0.9757185 | 0.9733553 | -0.242% (-2.3632 ps) | 0.000% (-0.0000 ps) |
+| BENC | tt | B2->NEG positive_unate | rise | 4 (0.122474 ns) | 4 (8.848 fF) | 0.05815107 | 0.05807291 | -0.134% (-0.0782 ps) | 0.000% (-0.0001 ps) |
+| BENC | tt | B1->Z negative_unate | fall | 5 (0.282311 ns) | 2 (1.303 fF) | 0.01889613 | 0.01880643 | -0.475% (-0.0897 ps) | -0.001% (-0.0001 ps) |
+| BENC | ss | B2->X2 positive_unate | fall | 2 (0.0230506 ns) | 7 (156.6 fF) | 0.5198198 | 0.5193451 | -0.091% (-0.4747 ps) | 0.000% (-0.0002 ps) |
+| BENC | ss | B0->ZN negative_unate | rise | 7 (1.5 ns) | 4 (8.848 fF) | 0.09467988 | 0.09451392 | -0.175% (-0.1660 ps) | 0.000% (-0.0001 ps) |
+| BSEL | tt | X->PP positive_unate | rise | 3 (0.0531329 ns) | 3 (3.395 fF) | 0.06270254 | 0.06240117 | -0.481% (-0.3014 ps) | 0.000% (-0.0002 ps) |
+| BSEL | tt | Z->PP positive_unate | fall | 6 (0.650743 ns) | 5 (23.06 fF) | 0.1555846 | 0.1554278 | -0.101% (-0.1568 ps) | 0.000% (-0.0001 ps) |
+| BSEL | tt | NEG->PP negative_unate | fall | 7 (1.5 ns) | 7 (156.6 fF) | 1.001293 | 1.000449 | -0.084% (-0.8438 ps) | 0.000% (-0.0001 ps) |
+| BSEL | ss | A->PP positive_unate | fall | 1 (0.01 ns) | 4 (8.848 fF) | 0.1080071 | 0.1077755 | -0.214% (-0.2316 ps) | 0.000% (-0.0002 ps) |
+| BSEL | ss | ZN->PP negative_unate | rise | 4 (0.122474 ns) | 6 (60.08 fF) | 0.9739439 | 0.9718297 | -0.217% (-2.1142 ps) | 0.000% (-0.0001 ps) |
+| BSEL | ss | X2->PP negative_unate | rise | 5 (0.282311 ns) | 1 (0.5 fF) | 0.04322203 | 0.04260112 | -1.437% (-0.6209 ps) | -0.001% (-0.0006 ps) |
 
 ### Energy
 
 | cell | corner | arc | edge | slew | load | characteriser (pJ) | converged (pJ) | difference | tighter against converged |
 |---|---|---|---|---|---|---|---|---|---|
-| BENC | tt | B0->X negative_unate | fall | 7 (1.5 ns) | 3 (3.395 fF) | 0.01566158 | 0.01565086 | -0.068% | 0.000% |
-| BENC | ss | B0->X negative_unate | fall | 6 (0.650743 ns) | 1 (0.5 fF) | 0.006506032 | 0.006506811 | +0.012% | 0.000% |
-| FA_X1 | ss | B->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 0.002880512 | 0.002730969 | -5.192% | +0.001% |
-| FA_X1 | ss | CIN->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 0.003617783 | 0.003458139 | -4.413% | +0.001% |
-| FA_X1 | tt | A->SUM positive_unate | rise | 1 (0.01 ns) | 1 (0.5 fF) | 0.001666351 | 0.00167762 | +0.676% | +0.003% |
-| FA_X1 | tt | CIN->COUT positive_unate | fall | 3 (0.0531329 ns) | 5 (23.06 fF) | 0.01625138 | 0.01624836 | -0.019% | 0.000% |
-| FA_X1 | ss | B->SUM negative_unate | fall | 6 (0.650743 ns) | 2 (1.303 fF) | 0.005127151 | 0.005129948 | +0.055% | -0.001% |
-| FA_X1 | ss | A->SUM negative_unate | rise | 2 (0.0230506 ns) | 6 (60.08 fF) | 0.0144125 | 0.01444681 | +0.238% | 0.000% |
-| BENC | tt | B2->NEG positive_unate | rise | 4 (0.122474 ns) | 4 (8.848 fF) | 0.0328568 | 0.03291209 | +0.168% | +0.002% |
-| BENC | tt | B1->Z negative_unate | fall | 5 (0.282311 ns) | 2 (1.303 fF) | 0.007795994 | 0.007802308 | +0.081% | +0.001% |
-| BENC | ss | B2->X2 positive_unate | fall | 2 (0.0230506 ns) | 7 (156.6 fF) | 0.01877875 | 0.01878681 | +0.043% | 0.000% |
-| BENC | ss | B0->ZN negative_unate | rise | 7 (1.5 ns) | 4 (8.848 fF) | 0.01984489 | 0.01984216 | -0.014% | 0.000% |
-| BSEL | tt | X->PP positive_unate | rise | 3 (0.0531329 ns) | 3 (3.395 fF) | 0.03826545 | 0.03824211 | -0.061% | 0.000% |
-| BSEL | tt | Z->PP positive_unate | fall | 6 (0.650743 ns) | 5 (23.06 fF) | 0.01448272 | 0.01446832 | -0.099% | -0.001% |
-| BSEL | tt | NEG->PP negative_unate | fall | 7 (1.5 ns) | 7 (156.6 fF) | 0.02763056 | 0.02762909 | -0.005% | 0.000% |
-| BSEL | ss | A->PP positive_unate | fall | 1 (0.01 ns) | 4 (8.848 fF) | 0.035325 | 0.03531263 | -0.035% | 0.000% |
-| BSEL | ss | ZN->PP negative_unate | rise | 4 (0.122474 ns) | 6 (60.08 fF) | 0.01367474 | 0.01377007 | +0.697% | -0.001% |
-| BSEL | ss | X2->PP negative_unate | rise | 5 (0.282311 ns) | 1 (0.5 fF) | 0.03128613 | 0.03127114 | -0.048% | 0.000% |
+| BENC | tt | B0->X negative_unate | fall | 7 (1.5 ns) | 3 (3.395 fF) | 0.01566158 | 0.01565091 | -0.068% | 0.000% |
+| BENC | ss | B0->X negative_unate | fall | 6 (0.650743 ns) | 1 (0.5 fF) | 0.006506032 | 0.006506808 | +0.012% | 0.000% |
+| FA_X1 | ss | B->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 0.002880512 | 0.002730985 | -5.191% | 0.000% |
+| FA_X1 | ss | CIN->COUT positive_unate | rise | 7 (1.5 ns) | 7 (156.6 fF) | 0.003617783 | 0.003458161 | -4.412% | 0.000% |
+| FA_X1 | tt | A->SUM positive_unate | rise | 1 (0.01 ns) | 1 (0.5 fF) | 0.001666351 | 0.00167767 | +0.679% | 0.000% |
+| FA_X1 | tt | CIN->COUT positive_unate | fall | 3 (0.0531329 ns) | 5 (23.06 fF) | 0.01625138 | 0.0162483 | -0.019% | 0.000% |
+| FA_X1 | ss | B->SUM negative_unate | fall | 6 (0.650743 ns) | 2 (1.303 fF) | 0.005127151 | 0.005129903 | +0.054% | 0.000% |
+| FA_X1 | ss | A->SUM negative_unate | rise | 2 (0.0230506 ns) | 6 (60.08 fF) | 0.0144125 | 0.01444676 | +0.238% | 0.000% |
+| BENC | tt | B2->NEG positive_unate | rise | 4 (0.122474 ns) | 4 (8.848 fF) | 0.0328568 | 0.03291262 | +0.170% | 0.000% |
+| BENC | tt | B1->Z negative_unate | fall | 5 (0.282311 ns) | 2 (1.303 fF) | 0.007795994 | 0.007802398 | +0.082% | 0.000% |
+| BENC | ss | B2->X2 positive_unate | fall | 2 (0.0230506 ns) | 7 (156.6 fF) | 0.01877875 | 0.01878689 | +0.043% | 0.000% |
+| BENC | ss | B0->ZN negative_unate | rise | 7 (1.5 ns) | 4 (8.848 fF) | 0.01984489 | 0.0198422 | -0.014% | 0.000% |
+| BSEL | tt | X->PP positive_unate | rise | 3 (0.0531329 ns) | 3 (3.395 fF) | 0.03826545 | 0.03824222 | -0.061% | 0.000% |
+| BSEL | tt | Z->PP positive_unate | fall | 6 (0.650743 ns) | 5 (23.06 fF) | 0.01448272 | 0.01446825 | -0.100% | 0.000% |
+| BSEL | tt | NEG->PP negative_unate | fall | 7 (1.5 ns) | 7 (156.6 fF) | 0.02763056 | 0.02762912 | -0.005% | 0.000% |
+| BSEL | ss | A->PP positive_unate | fall | 1 (0.01 ns) | 4 (8.848 fF) | 0.035325 | 0.03531249 | -0.035% | 0.000% |
+| BSEL | ss | ZN->PP negative_unate | rise | 4 (0.122474 ns) | 6 (60.08 fF) | 0.01367474 | 0.01376994 | +0.696% | 0.000% |
+| BSEL | ss | X2->PP negative_unate | rise | 5 (0.282311 ns) | 1 (0.5 fF) | 0.03128613 | 0.03127109 | -0.048% | 0.000% |
 
 ### Accuracy
 
@@ -149,18 +149,16 @@ The largest difference of each kind between the characteriser's setting and the 
 
 | kind | largest in % | entry | largest in ps | entry |
 |---|---|---|---|---|
-| delay | +29.260% (+0.5349 ps) | BENC tt B0->X negative_unate fall, slew 7, load 3 | +0.7288 ps (+0.398%) | BENC ss B0->X negative_unate fall, slew 6, load 1 |
-| slew | -2.531% (-1.0348 ps) | BENC ss B0->X negative_unate fall, slew 6, load 1 | -3.7926 ps (-0.151%) | FA_X1 ss CIN->COUT positive_unate rise, slew 7, load 7 |
-| energy | -5.192% | FA_X1 ss B->COUT positive_unate rise, slew 7, load 7 | | |
+| delay | +29.514% (+0.5396 ps) | BENC tt B0->X negative_unate fall, slew 7, load 3 | +0.7343 ps (+0.401%) | BENC ss B0->X negative_unate fall, slew 6, load 1 |
+| slew | -2.558% (-1.0457 ps) | BENC ss B0->X negative_unate fall, slew 6, load 1 | -3.7926 ps (-0.151%) | FA_X1 ss CIN->COUT positive_unate rise, slew 7, load 7 |
+| energy | -5.191% | FA_X1 ss B->COUT positive_unate rise, slew 7, load 7 | | |
 
 The largest change of each kind from the converged to the tighter setting:
 
 | kind | largest in % | entry | largest in ps | entry |
 |---|---|---|---|---|
-| delay | +0.197% (+0.0047 ps) | BENC tt B0->X negative_unate fall, slew 7, load 3 | +0.0055 ps (+0.003%) | BENC ss B0->X negative_unate fall, slew 6, load 1 |
-| slew | -0.027% (-0.0109 ps) | BENC ss B0->X negative_unate fall, slew 6, load 1 | -0.0109 ps (-0.027%) | BENC ss B0->X negative_unate fall, slew 6, load 1 |
-| energy | +0.003% | FA_X1 tt A->SUM positive_unate rise, slew 1, load 1 | | |
+| delay | +0.021% (+0.0005 ps) | BENC tt B0->X negative_unate fall, slew 7, load 3 | +0.0005 ps (+0.021%) | BENC tt B0->X negative_unate fall, slew 7, load 3 |
+| slew | -0.003% (-0.0012 ps) | BENC ss B0->X negative_unate fall, slew 6, load 1 | -0.0012 ps (-0.003%) | BENC ss B0->X negative_unate fall, slew 6, load 1 |
+| energy | 0.000% | FA_X1 tt A->SUM positive_unate rise, slew 1, load 1 | | |
 
-1 figure moves by 0.1% or more from the converged to the tighter setting, so the converged run is not settled there:
-
-- BENC tt B0->X negative_unate fall, slew 7, load 3 delay: +0.197% (+0.0047 ps)
+Every figure moves by less than 0.1% from the converged to the tighter setting.
