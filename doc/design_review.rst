@@ -478,3 +478,45 @@ What held:
      - This section and the README describe BSEL as built; the plan itself is not the project's
        to edit.
      - README.md and doc/cells/BSEL.md.
+
+Row slice, compressor screen and CI budget change
+-------------------------------------------------
+
+A review of the change that adds the row slice study, the compressor's side-state screen and a CI
+budget held on the machine that runs it, made before it was built from the requirements, the plan
+and the change, worked cases through it by reading and with ngspice probes on the schematics. Two
+of its four findings are built with the CI budget change. S1 comes with CMP42
+(``release:study-cmp42-screen``) and S3 with the row slice (``release:study-row-slice``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2
+     - 300 CPU minutes in 45 minutes on 8 cores needs about 6.7 busy cores, while the whole run of
+       9bd0074 reached 4.6 (119.5 CPU minutes in 1556 s) and pytest ran 498 s mostly serially. At
+       the 1.9 cores that a 2-core machine reaches, 270 CPU minutes would take about 144 minutes,
+       past the 120 in which a run can land at all.
+     - high
+     - The budget gives each step its measured CPU minutes and core use, and holds two bounds: at
+       most 200 CPU minutes a run and at most 50 minutes on 8 cores. Every step of ``.ci/run`` and
+       ``make test`` prints its wall time and CPU time. The jobs test runs a two-input NAND in
+       seconds instead of characterising FA_X1 twice.
+     - doc/ci_budget.md, measured on a clean clone of a2eade6 on 8 cores (13.0 minutes, 76.2 CPU
+       minutes) and under ``taskset -c 0,1`` (42.8 minutes, 81.6 CPU minutes). The projection of the nine leaf
+       cells past 200 CPU minutes stands as ``budget:leaf-library`` in signoff/pending.
+   * - S4
+     - CI without cells.toml would leave the datasheets reading build/signoff/cells/report.json,
+       which no run writes any more, and no run would read the ``cells:`` rows of the pending list.
+     - low
+     - cells.toml is the base that corners.toml includes. ``make test``, ``make signoff``,
+       ``make corners`` and CI run ``signoff run signoff/corners.toml`` alone, the datasheets read
+       its report, and the ``cells:`` rows are gone.
+     - The clean-clone run of a2eade6 (SIGNOFF OPEN on the ``corners:`` rows only); doc/cells/,
+       written from that run's report; tests/test_datasheet.py, which refuses a missing report, a
+       report without a section and a swing run missing a corner.
