@@ -508,8 +508,11 @@ of its four findings are built with the CI budget change. S1 comes with CMP42
        ``make test`` prints its wall time and CPU time. The jobs test runs a two-input NAND in
        seconds instead of characterising FA_X1 twice.
      - doc/ci_budget.md, measured on a clean clone of a2eade6 on 8 cores (13.0 minutes, 76.2 CPU
-       minutes) and under ``taskset -c 0,1`` (42.8 minutes, 81.6 CPU minutes). The projection of the nine leaf
-       cells past 200 CPU minutes stands as ``budget:leaf-library`` in signoff/pending.
+       minutes) and under ``taskset -c 0,1`` (42.8 minutes, 81.6 CPU minutes), and on two later
+       runs of the same code on 8 cores (about 18 minutes and 103 CPU minutes each, on a busier
+       host). The projection of the nine leaf cells past 200 CPU minutes stands as
+       ``budget:leaf-library``, and the spread of the run's CPU minutes as ``budget:cpu-minutes``,
+       in signoff/pending.
    * - S4
      - CI without cells.toml would leave the datasheets reading build/signoff/cells/report.json,
        which no run writes any more, and no run would read the ``cells:`` rows of the pending list.

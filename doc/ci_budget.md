@@ -39,6 +39,24 @@ in 8 to 11 CPU seconds of ngspice in the runs seen here, where it characterised 
 12 CPU minutes. pytest now
 runs mostly on one core, so it gains little from more cores.
 
+## Run to run
+
+The same code measured again took far more CPU time. Two later runs of `.ci/run` on clean clones of
+3a3e584, which differs from a2eade6 only in documents and signoff/pending, ran the same 17,360
+characterisation transients as the first and took about 30% more CPU time for them. Their wall
+times grew alike, so a CPU second on this machine is worth less when the host under it is busy.
+
+| run | commit | cores | wall minutes | CPU minutes | characterise (CPU minutes) | sign-off (CPU minutes) |
+|---|---|---|---|---|---|---|
+| the 8-core run above | a2eade6 | 8 | 13.0 | 76.2 | 56.7 | 14.9 |
+| the 2-core run above | a2eade6 | 2 (`taskset -c 0,1`) | 42.8 | 81.6 | 52.9 | 23.3 |
+| a later run | 3a3e584 | 8 | 18.2 | 103.5 | 74.0 | 23.2 |
+| a later run, timed with `/usr/bin/time -v` | 3a3e584 | 8 | 18.3 | 102.7 | 72.5 | 23.6 |
+
+Every run stays within both of the plan's bounds. This release's target of at most 95 CPU minutes
+(aim 85) for the three built cells held in the first run only, and `budget:cpu-minutes` stands in
+signoff/pending with these figures.
+
 ## Against the plan's budget
 
 | step | planned CPU minutes | planned core use | planned wall minutes on 8 cores | measured CPU minutes |
