@@ -351,6 +351,16 @@ def moved(logic, pin, state):
     return count
 
 
+def point_figures(candidates, edge):
+    """Delay and slew in ns and energy share in pJ at one table point, from (pulse, share) of each state.
+
+    Each is a largest of its own over the states.
+    """
+    return (max(pulse.edges[edge].delay for pulse, _ in candidates) / NS,
+            max(pulse.edges[edge].slew for pulse, _ in candidates) / NS,
+            max(pulse.energy[edge] / share for pulse, share in candidates) / PF)
+
+
 def assemble(arc, edge, states, data, loads, shares):
     """Delay, slew and energy tables of one arc and output edge, in ns and pJ, from its filled states.
 
@@ -372,9 +382,8 @@ def assemble(arc, edge, states, data, loads, shares):
                     raise MeasurementError(f"{arc.key} {edge}: no pulse at {input_slew:g} ns and "
                                            f"{load * 1000:g} fF for {dict(state)}")
                 candidates.append((data[point], shares[state]))
-            rows["delay"].append(max(pulse.edges[edge].delay for pulse, _ in candidates) / NS)
-            rows["slew"].append(max(pulse.edges[edge].slew for pulse, _ in candidates) / NS)
-            rows["energy"].append(max(pulse.energy[edge] / share for pulse, share in candidates) / PF)
+            for name, value in zip(("delay", "slew", "energy"), point_figures(candidates, edge)):
+                rows[name].append(value)
         for name in tables:
             tables[name].append(rows[name])
     return tables

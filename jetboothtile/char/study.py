@@ -176,14 +176,13 @@ def run_setting(cells, corners, extracted, work, workers, reltol, trtol):
     folder = os.path.join(work, f"reltol{reltol:g}_trtol{trtol:g}")
     print(f"study: every side state at reltol {reltol:g} and trtol {trtol:g} in {folder}", flush=True)
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = children_seconds()
     clock = time.monotonic()
     results = characterise.characterise(cells, corners, extracted, os.path.join(folder, "char"), workers,
                                         settings=spice.options(reltol, trtol), near=None)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     record = dict(reltol=reltol, trtol=trtol, commit=revision(), started=started, jobs=workers,
                   cells=[cell.NAME for cell in cells], corners=[corner.name for corner in corners],
-                  cpu_seconds=after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+                  cpu_seconds=children_seconds() - before,
                   wall_seconds=time.monotonic() - clock, rules={})
     for near in RULES:
         held = dict(points=0, steps=0, tables={})
@@ -323,9 +322,9 @@ def entry_figures(arc, edge, pulses, shares):
     for state, pulse in pulses.items():
         if edge not in pulse.edges:
             raise MeasurementError(f"{arc.key}: no {edge} edge from {dict(state)}")
-    return dict(delay=max(pulse.edges[edge].delay for pulse in pulses.values()) / characterise.NS,
-                slew=max(pulse.edges[edge].slew for pulse in pulses.values()) / characterise.NS,
-                energy=max(pulse.energy[edge] / shares[state] for state, pulse in pulses.items()) / characterise.PF)
+    delay, slew, energy = characterise.point_figures([(pulse, shares[state]) for state, pulse in pulses.items()],
+                                                     edge)
+    return dict(delay=delay, slew=slew, energy=energy)
 
 
 def difference(reference, other):
