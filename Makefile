@@ -11,13 +11,15 @@ EXTRACTED := build/extracted
 EXTRACTED_C := build/extracted_c
 MODELS_OUT := build/verilog
 CORNERS ?= tt,ss
+ROW := build/row
+KITROW := build/kitrow
 
 # run a step and print its elapsed time, CPU time and core use, keeping its exit status
 timed = start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times > $$record; \
 	wall=$$(( $$(date +%s) - start )); \
 	echo "=== $(1): $$wall s, $$(awk -v wall=$$wall -f $(CURDIR)/.ci/cpu.awk $$record)"; rm -f $$record; exit $$status
 
-.PHONY: all environment python-check cells lef extract char lib kit-point swing drive test pytest signoff corners clean
+.PHONY: all environment python-check cells lef extract char lib kit-point swing drive row kitrow row-study test pytest signoff corners clean
 
 all: cells
 
@@ -86,9 +88,31 @@ swing: $(ENVIRONMENT)
 drive: $(ENVIRONMENT)
 	@$(call timed,drive,$(PYTHON) -m jetboothtile.drive --netlist $(EXTRACTED)/BSEL.spice --out build/bench/drive.json)
 
+# Booth row bench on our RC-extracted cells, in the kit row's style, and its OpenSTA timing
+row: extract
+	@$(call timed,row bench,$(PYTHON) -m jetboothtile.row bench --design ours --style rc --out $(ROW)/ours.json)
+	@$(call timed,row timing,$(PYTHON) -m jetboothtile.row sta --design ours --out $(ROW)/sta_ours.json)
+
+# The kit's row through OpenROAD-flow-scripts and Magic, on the same bench and in OpenSTA, kept in
+# flow/kitref/row_record.json, which you commit: CI does not run the flow
+kitrow: extract
+	@$(MAKE) --no-print-directory -C flow/kitref PYTHON=$(CURDIR)/$(PYTHON)
+	@$(call timed,kit row bench,$(PYTHON) -m jetboothtile.row bench --design kit \
+	    --netlist $(KITROW)/booth_row.spice --out $(ROW)/kit.json)
+	@$(call timed,kit row timing,$(PYTHON) -m jetboothtile.row sta --design kit \
+	    --verilog $(KITROW)/results/sky130hd/booth_row/base/6_final.v \
+	    --spef $(KITROW)/results/sky130hd/booth_row/base/6_final.spef --out $(ROW)/sta_kit.json)
+	@$(call timed,row bench at trtol 0.1,$(PYTHON) -m jetboothtile.row bench --design ours --style rc --trtol 0.1 \
+	    --work build/row_tight --out $(ROW)/ours_tight.json)
+	$(PYTHON) -m jetboothtile.row record
+
+# Write doc/row_study.md again from `make row` and the committed kit record
+row-study: row
+	$(PYTHON) -m jetboothtile.row study
+
 test: pytest signoff
 
-pytest: char kit-point
+pytest: char kit-point row
 	@$(call timed,pytest,$(PYTHON) -m pytest -v tests)
 
 # Sign-off of the leaf library at every corner: corners.toml includes cells.toml and adds the cold ones
