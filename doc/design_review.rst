@@ -485,8 +485,8 @@ Row slice, compressor screen and CI budget change
 A review of the change that adds the row slice study, the compressor's side-state screen and a CI
 budget held on the machine that runs it, made before it was built from the requirements, the plan
 and the change, worked cases through it by reading and with ngspice probes on the schematics. Two
-of its four findings are built with the CI budget change. S1 comes with CMP42
-(``release:study-cmp42-screen``) and S3 with the row slice (``release:study-row-slice``).
+of its four findings are built with the CI budget change and S3 with the row slice. S1 comes with
+CMP42 (``release:study-cmp42-screen``).
 
 .. list-table::
    :header-rows: 1
@@ -513,6 +513,22 @@ of its four findings are built with the CI budget change. S1 comes with CMP42
        host). The projection of the nine leaf cells past 200 CPU minutes stands as
        ``budget:leaf-library``, and the spread of the run's CPU minutes as ``budget:cpu-minutes``,
        in signoff/pending.
+   * - S3
+     - Our row was to be timed in ngspice on extracted cells and the kit row by OpenSTA on the kit's
+       Liberty, which this project's extraction puts 6 to 8% too fast at tt (fa_1, and xor2_1 at
+       0.248 against 0.2271 ns) and too slow at ss (0.3563 against 0.3687 ns), so the ratio would
+       set BENC and BSEL's target on a biased footing.
+     - medium
+     - Both rows run through one ngspice bench (``python -m jetboothtile.row bench``) with the same
+       ideal input ramps, loads and 99-step vector sequence, on RC extractions by Magic: our BENC and
+       BSEL from ``signoff extract`` with met3 ladders for the select lines, and the kit row's routed
+       GDS through signoff/kitrow.toml, with its routed wires. OpenSTA on each row's own Liberty and
+       parasitics is only the second simulation, held within 15% of the bench's worst B to PP delay.
+     - ``make row`` in CI and ``make kitrow`` (doc/row_study.md, with the runs that made each
+       figure); tests/test_row_agreement.py, which fails where the two lie more than 15% apart and
+       lists our row at tt as a miss (``study:row-slice:sta-ours-tt``); tests/test_row.py, which
+       refuses two extraction styles in one study; tests/test_row_hand.py, which holds one step's
+       energy and delay to a deck written by hand.
    * - S4
      - CI without cells.toml would leave the datasheets reading build/signoff/cells/report.json,
        which no run writes any more, and no run would read the ``cells:`` rows of the pending list.

@@ -12,7 +12,7 @@ OURS_STA = ROOT / "build" / "row" / "sta_ours.json"
 RECORD = ROOT / "flow" / "kitref" / "row_record.json"
 
 MISSES = {
-    ("ours", "tt"): "listed miss (row:sta-agreement:ours-tt): OpenSTA on our Liberty gives 959 ps from B0 to PP1, "
+    ("ours", "tt"): "listed miss (study:row-slice:sta-ours-tt): OpenSTA on our Liberty gives 959 ps from B0 to PP1, "
                     "about 18% over the bench's 814 ps, because it adds BENC's slowest B0 to X2 arc to BSEL's slowest "
                     "X2 to PP arc, a swap with X that the row never makes at once",
 }

@@ -13,7 +13,7 @@ VDD = 1.8
 STATES = [row.State(0b000, 0xFF), row.State(0b001, 0xFF)]
 
 # The deck runs at the characteriser's tolerances and the bench at its own, which the row study
-# found within 0.5% of them. Energy counted twice or on the wrong edge is off by far more than 3%,
+# found within 0.7% of them. Energy counted twice or on the wrong edge is off by far more than 3%,
 # and a delay taken from the wrong edge by more than 2%.
 ENERGY_SHARE = 0.03
 DELAY_SHARE = 0.02

@@ -23,8 +23,8 @@ LARGEST_NS = 0.2
 # a session that runs longer than this many seconds for each step has hung
 SECONDS_PER_STEP = 20
 
-# ngspice's own truncation tolerance: on our row at tt the worst delays and the energy a step lay
-# within 0.5% of the characteriser's trtol of 0.1, at a third of the run time
+# ngspice's own truncation tolerance: on our row the worst delays and the energy a step lay within
+# 0.7% of the characteriser's trtol of 0.1 at tt and ss, at a fifth of the CPU time
 RELTOL = 1e-4
 TRTOL = 7
 

@@ -151,6 +151,12 @@ def report(ours, ours_sta, record):
             stage, share = dominant(path)
             lines.append(f"| {corner} | {name} | {path['start']} to {path['end']}, {path['delay_ns'] * 1000:.1f} ps | "
                          f"{stages(path)} | {stage['cell']} ({share:.0%}) |")
+    largest = {name: dominant(figure(sta_report, "tt", "worst_b_to_pp", name)[0])
+               for name, sta_report in (("ours", ours_sta), ("kit", kit_sta))}
+    lines += ["", f"At tt the largest stage of our row's path is {largest['ours'][0]['cell']} "
+              f"({largest['ours'][0]['increment_ns'] * 1000:.0f} ps, {largest['ours'][1]:.0%} of the path), and of the "
+              f"kit row's {largest['kit'][0]['cell']} ({largest['kit'][0]['increment_ns'] * 1000:.0f} ps, "
+              f"{largest['kit'][1]:.0%})."]
     lines.append("")
 
     # our row's stages on the bench
