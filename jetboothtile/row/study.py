@@ -125,7 +125,7 @@ def report(ours, ours_sta, record):
                           figure(kit, corner, "worst_b_to_pp", "kit bench")[0]["delay_ns"])
     lines += ["", "Our row's worst B to PP delay on the bench is " +
               " and ".join(f"{ratios[corner]:.2f} times the kit row's at {corner}" for corner in CORNERS) +
-              f". The plan's aim is at most 0.6. Our row's cells cover {our_area():.1f} um2 "
+              f". The specification's aim is a row of at most 0.6 times the kit row's delay. Our row's cells cover {our_area():.1f} um2 "
               f"({SITES['BENC']} sites of BENC and {SELECTS + 1} BSELs of {SITES['BSEL']}), and the kit row's "
               f"{summary['cells']['logic_count']} logic cells {kit_area:.1f} um2, without its taps and fill. "
               f"Energy a step is the supply energy of a step averaged over the {steps} steps, loads included. "

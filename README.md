@@ -275,9 +275,9 @@ build/venv/bin/python -m jetboothtile.row sta --out build/row/sta_ours.json
 `make kitrow` builds the same row function from sky130_fd_sc_hd with OpenROAD-flow-scripts
 (flow/kitref/, from $FLOW_HOME: Yosys and ABC, placement, repair against a 0.6 ns virtual clock with
 no port buffers, routing), extracts its routed GDS with RC through signoff/kitrow.toml, runs it
-through the same bench and through OpenSTA with the flow's OpenRCX parasitics, and keeps those
-figures in flow/kitref/row_record.json, which you commit, because CI does not run the flow. It takes
-about 15 minutes on 8 cores. doc/row_study.md sets both rows side by side, and `make row-study`
+through the same bench and through OpenSTA with the flow's OpenRCX parasitics, runs our row's bench
+once more at the characteriser's trtol of 0.1, and keeps those figures in flow/kitref/row_record.json, which you commit, because CI does not run the flow. It takes
+about 18 minutes on 8 cores. doc/row_study.md sets both rows side by side, and `make row-study`
 writes it again from `make row` and the record. tests/test_row_agreement.py holds each row's bench
 and OpenSTA figures for the worst B to PP delay within 15% of each other, and tests/test_row_hand.py
 holds one step's energy and delay to a deck written by hand (tests/cases/hand_row_step.sp).

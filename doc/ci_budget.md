@@ -52,10 +52,13 @@ times grew alike, so a CPU second on this machine is worth less when the host un
 | the 2-core run above | a2eade6 | 2 (`taskset -c 0,1`) | 42.8 | 81.6 | 52.9 | 23.3 |
 | a later run | 3a3e584 | 8 | 18.2 | 103.5 | 74.0 | 23.2 |
 | a later run, timed with `/usr/bin/time -v` | 3a3e584 | 8 | 18.3 | 102.7 | 72.5 | 23.6 |
+| with the row bench, timed with `/usr/bin/time -v` | d5f1049 | 8 | 21.2 | 112.3 | 76.8 | 25.3 |
 
 Every run stays within both of the plan's bounds. This release's target of at most 95 CPU minutes
 (aim 85) for the three built cells held in the first run only, and `budget:cpu-minutes` stands in
-signoff/pending with these figures.
+signoff/pending with these figures. The run of d5f1049 adds the row bench (2.9 CPU minutes) and the
+row slice's tests, and its characterisation took 76.8 CPU minutes for the same transients as
+a2eade6's 56.7.
 
 ## Against the plan's budget
 
@@ -64,13 +67,42 @@ signoff/pending with these figures.
 | install, draw cells, extract | 3 | about 2 | 1.5 | 0.7 |
 | characterise the leaf cells, tt and ss | 100 | 7.5 | 13 | 56.7 for three of the nine cells |
 | kit cells at the datasheets' table point | 2 | about 6 | 0.5 | 1.6 |
-| row slice bench | 3 | 2 | 1.5 | not built (`release:bench-row`) |
+| row slice bench | 3 | 2 | 1.5 | 1.9 on a quiet host, 2.9 in the CI run of d5f1049 |
 | routed block | 10 | about 2 | 5 | not built (`release:routed-block`) |
 | macros, their extraction and characterisation | 30 | measured first | 8 | not built (`release:BOOTH4X4`, `release:BOOTH8X8`) |
-| kit reference | 10 | about 2 | 5 | not built (`release:kitref`) |
+| kit reference | 10 | about 2 | 5 | the macros' not built (`release:kitref`); the kit row is outside CI |
 | tests, exhaustive and chain in Icarus | 5 | about 1.5 | 3.5 | 2.5 (pytest alone) |
 | signoff corners.toml, with its fault copies | 30 | about 3 | 10 | 14.9 |
 | signoff booth.toml, with its fault copies | measured first | | | not built (`release:booth.toml`) |
+
+## The row slice
+
+`make row` runs in CI, inside `make test` before pytest: the row bench on our RC-extracted row at tt
+and ss, one ngspice session a corner side by side, and OpenSTA on the library's Liberty.
+`make kitrow` runs the kit row through OpenROAD-flow-scripts, extracts it, and runs it through the
+same bench and OpenSTA, and it runs our row's bench once more at trtol 0.1. CI does not run it,
+because the kit does not change between landings, and its figures are committed in
+flow/kitref/row_record.json. The 8-core figures are those of `make row kitrow row-study` on a clean
+clone of 99a6884, on a quiet host, as each step printed them, and the 2-core ones of
+`taskset -c 0,1 make row kitrow NUM_CORES=2` on a clean clone of d5f1049.
+
+| step | command | CPU minutes | core use on 8 cores | wall minutes on 8 cores | wall minutes on 2 cores |
+|---|---|---|---|---|---|
+| row bench, our row at tt and ss | `make row` | 1.9 | 1.9 | 1.0 | 1.5 |
+| row timing in OpenSTA | `make row` | under 0.1 | 0.8 | under 0.1 | under 0.1 |
+| OpenROAD-flow-scripts on the kit row, at most 4 cores | `make kitrow` | 3.6 | 1.2 | 3.1 | 3.1 |
+| pin metal, schematic, `signoff extract` and summary | `make kitrow` | 0.2 | 1.0 | 0.2 | 0.2 |
+| row bench, the kit row at tt and ss | `make kitrow` | 18.9 | 1.9 | 9.8 | 8.3 |
+| row timing of the kit row in OpenSTA | `make kitrow` | under 0.1 | 0.9 | under 0.1 | under 0.1 |
+| row bench, our row at trtol 0.1 | `make kitrow` | 9.4 | 2.0 | 4.8 | 3.8 |
+
+In the CI run of d5f1049 on 8 cores the row bench took 2.9 CPU minutes and 1.5 minutes, on a host
+that also made the characterisation take 76.8 CPU minutes. Each row's sessions run at 2 cores at
+most, so a 2-core machine runs the row bench in about the same time, and the 2-core run of the kit
+row's bench was shorter than the 8-core one, on a quieter host. `make row kitrow` took 17.4 minutes
+on 2 cores, and its record held the same figures as the committed one, run names and CPU times
+aside. The kit row's netlist holds 446 transistors and 4498 resistors and takes ten times our row's
+CPU time a corner.
 
 ## Projection for the leaf library
 

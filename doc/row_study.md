@@ -15,7 +15,7 @@ Both rows run through one ngspice bench (`python -m jetboothtile.row bench`) on 
 | ss | ours | 1239.9 ps | 806.6 ps | 1414.6 ps | +14.1% (agree) | 364.3 fJ | 345.3 um2 |
 | ss | kit | 1273.6 ps | 779.9 ps | 1458.4 ps | +14.5% (agree) | 504.4 fJ | 356.6 um2 |
 
-Our row's worst B to PP delay on the bench is 0.96 times the kit row's at tt and 0.97 times the kit row's at ss. The plan's aim is at most 0.6. Our row's cells cover 345.3 um2 (18 sites of BENC and 10 BSELs of 12), and the kit row's 41 logic cells 356.6 um2, without its taps and fill. Energy a step is the supply energy of a step averaged over the 99 steps, loads included. The bench and OpenSTA agree when they lie within 15% of the bench's figure.
+Our row's worst B to PP delay on the bench is 0.96 times the kit row's at tt and 0.97 times the kit row's at ss. The specification's aim is a row of at most 0.6 times the kit row's delay. Our row's cells cover 345.3 um2 (18 sites of BENC and 10 BSELs of 12), and the kit row's 41 logic cells 356.6 um2, without its taps and fill. Energy a step is the supply energy of a step averaged over the 99 steps, loads included. The bench and OpenSTA agree when they lie within 15% of the bench's figure.
 
 ## Worst steps
 
