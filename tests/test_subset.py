@@ -181,3 +181,18 @@ def test_subset_gives_the_waveforms_of_the_combined_library(tmp_path, corner):
                  for name, ours, theirs in zip(["time"] + COLUMNS, row, other) if ours != theirs]
     print(f"{corner.name}: {len(cut)} rows of {len(COLUMNS) + 1} values, {len(different)} different")
     assert not different, f"first differences (time, column, subset, library): {different[:5]}"
+
+
+def test_cells_defined_beside_a_netlist_are_no_devices(tmp_path):
+    row = tmp_path / "row.spice"
+    row.write_text(".subckt ROW A Y VGND VNB VPB VPWR\nx1 A Y VGND VNB VPB VPWR FA_X1\n.ends ROW\n")
+    assert subset.devices([row]) == {"fa_x1"}
+    assert subset.devices([extracted("FA_X1.spice"), row]) == {NFET_LVT, PFET}
+
+
+def test_netlists_that_only_use_each_other_have_no_device(tmp_path):
+    first, second = tmp_path / "first.spice", tmp_path / "second.spice"
+    first.write_text(".subckt FIRST A Y\nx1 A Y SECOND\n.ends FIRST\n")
+    second.write_text(".subckt SECOND A Y\nx1 A Y FIRST\n.ends SECOND\n")
+    with pytest.raises(SubsetError, match="no device"):
+        subset.devices([first, second])

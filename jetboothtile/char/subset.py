@@ -35,10 +35,14 @@ def read_text(path, what):
 
 
 def devices(netlists):
-    """Device subcircuits that the X instances of the extracted netlists use, in lower case."""
+    """Device subcircuits that the X instances of the extracted netlists use, in lower case.
+
+    A subcircuit that one of the netlists defines is no device, so a netlist of cells can come with
+    the cells' own netlists.
+    """
     if isinstance(netlists, (str, os.PathLike)):
         netlists = [netlists]
-    found = set()
+    found, everywhere = set(), set()
     for netlist in netlists:
         defined, used = set(), set()
         for number, line in enumerate(logical_lines(read_text(netlist, "netlist")), 1):
@@ -63,6 +67,10 @@ def devices(netlists):
         if not netlist_devices:
             raise SubsetError(f"{netlist}: no device instance")
         found |= netlist_devices
+        everywhere |= defined
+    found -= everywhere
+    if not found:
+        raise SubsetError("every subcircuit that the netlists use is defined among them, so no device")
     return found
 
 

@@ -62,9 +62,7 @@ def run_corner(title, corner, netlists, subckt, folder, trtol=bench.TRTOL, state
     states = states or sequence()
     ports = subckt_ports(netlists[-1], subckt)
 
-    # the row's own subcircuit holds cells, not devices
-    cells = [path for path in netlists if path.name != "row.spice"]
-    models = subset.write(corner.process, subset.devices(cells), (folder / "models.spice").resolve())
+    models = subset.write(corner.process, subset.devices(netlists), (folder / "models.spice").resolve())
     deck = folder / "row.sp"
     lines = probes(subckt)
     nodes = [node for pair in lines.values() for node in pair]

@@ -88,13 +88,12 @@ def write_deck(path, title, corner, models, netlists, subckt, ports, states, trt
         lines.append("+ )")
     lines += [f"c{output.lower()} {output.lower()} 0 {spice.number(LOAD_FF * 1e-15)}" for output in OUTPUTS]
     lines.append(f".option {spice.options(RELTOL, trtol)}")
+    columns = " ".join([f"v({output.lower()})" for output in OUTPUTS] + [CURRENT] + [f"v({probe})" for probe in probes])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              "save " + " ".join(f"v({output.lower()})" for output in OUTPUTS) + f" {CURRENT}"
-              + "".join(f" v({probe})" for probe in probes),
+              f"save {columns}",
               f"tran {spice.number(LARGEST_NS * 1e-9)} {spice.number(stop_time(states))} 0 "
               f"{spice.number(LARGEST_NS * 1e-9)}",
-              f"wrdata {DATA} " + " ".join(f"v({output.lower()})" for output in OUTPUTS) + f" {CURRENT}"
-              + "".join(f" v({probe})" for probe in probes),
+              f"wrdata {DATA} {columns}",
               'echo "row bench done"', "quit", ".endc", ".end", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
@@ -260,15 +259,15 @@ def measure(path, states, vdd, probes=()):
         raise RowError(f"{path}: the run ends before state {missing[0]} is sampled")
 
     # last crossing of each probe in each step, against the inputs' 50%
+    middle = ramp_ns() / 2
     for (step, name), found in crossings.items():
         if name in probes:
-            result.probes[step, name] = found[-1][0] * 1e9 - step * PERIOD_NS - ramp_ns() / 2
+            result.probes[step, name] = found[-1][0] * 1e9 - step * PERIOD_NS - middle
 
     # supply current is positive into the source, so the cell draws its negative
     result.energy_fj = [-value for value in result.energy_fj]
 
     # last crossing of each output that moves, against the inputs' 50%
-    middle = ramp_ns() / 2
     for index in range(1, count):
         before, after = levels(states[index - 1].code, states[index - 1].value), levels(states[index].code, states[index].value)
         for output in OUTPUTS:

@@ -17,6 +17,9 @@ MET3_AREA_PF_PER_UM2 = 12.3729e-6
 MET3_EDGE_PF_PER_UM = 40.989e-6
 
 BENC_PORTS = ["B2", "B1", "B0", "NEG", "X", "X2", "Z", "ZN", "VGND", "VNB", "VPB", "VPWR"]
+# a select input tied low in the Verilog netlist
+TIED_LOW = "1'b0"
+
 BSEL_PORTS = ["A", "AM", "X", "X2", "Z", "ZN", "NEG", "PP", "VGND", "VNB", "VPB", "VPWR"]
 
 
@@ -79,17 +82,13 @@ def verilog(path):
     lines += [f"  wire {line};" for line in SELECT_LINES]
     lines.append(f"  BENC {ENCODER} (" + ", ".join(f".{pin}({pin})" for pin in ["B2", "B1", "B0"] + SELECT_LINES) + ");")
     for instance, a, am, output in columns():
-        pins = [f".A({a or zero()})", f".AM({am or zero()})"]
+        pins = [f".A({a or TIED_LOW})", f".AM({am or TIED_LOW})"]
         pins += [f".{line}({line})" for line in SELECT_LINES] + [f".PP({output})"]
         lines.append(f"  BSEL {instance} (" + ", ".join(pins) + ");")
     lines += ["endmodule", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
     return path
-
-
-def zero():
-    return "1'b0"
 
 
 def spef(path):

@@ -6,12 +6,12 @@ import shutil
 import subprocess
 from dataclasses import dataclass, field
 
-from . import RowError
+from . import BITS, RowError
 
 # bench and OpenSTA agree when they lie within this share of the bench's figure
 AGREEMENT_PCT = 15.0
 
-GROUPS = {"B": ["B2", "B1", "B0"], "A": [f"A{bit}" for bit in range(8)]}
+GROUPS = {"B": ["B2", "B1", "B0"], "A": [f"A{bit}" for bit in range(BITS)]}
 
 # a run that takes longer than this many seconds has hung
 SECONDS = 300
