@@ -19,7 +19,7 @@ timed = start=$$(date +%s); $(2); status=$$?; record=$$(mktemp); times > $$recor
 	wall=$$(( $$(date +%s) - start )); \
 	echo "=== $(1): $$wall s, $$(awk -v wall=$$wall -f $(CURDIR)/.ci/cpu.awk $$record)"; rm -f $$record; exit $$status
 
-.PHONY: all environment python-check cells lef extract char lib kit-point swing drive row kitrow row-study test pytest signoff corners clean
+.PHONY: all environment python-check cells lef extract char lib kit-point swing drive neg row kitrow row-study test pytest signoff corners clean
 
 all: cells
 
@@ -87,6 +87,10 @@ swing: $(ENVIRONMENT)
 # BSEL select delays with its a-lines driven through 5 kohm, on the extracted cell from `make extract`
 drive: $(ENVIRONMENT)
 	@$(call timed,drive,$(PYTHON) -m jetboothtile.drive --netlist $(EXTRACTED)/BSEL.spice --out build/bench/drive.json)
+
+# Ten extracted BSELs switching on one NEG line, from a two-finger inverter and from an ideal source
+neg: $(ENVIRONMENT)
+	@$(call timed,neg line,$(PYTHON) -m jetboothtile.neg --netlist $(EXTRACTED)/BSEL.spice --out build/bench/neg.json)
 
 # Booth row bench on our RC-extracted cells, in the kit row's style, and its OpenSTA timing
 row: extract

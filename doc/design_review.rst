@@ -539,3 +539,95 @@ CMP42 (``release:study-cmp42-screen``).
      - The clean-clone run of a2eade6 (SIGNOFF OPEN on the ``corners:`` rows only); doc/cells/,
        written from that run's report; tests/test_datasheet.py, which refuses a missing report, a
        report without a section and a swing run missing a corner.
+
+Row redraw of BENC and BSEL
+---------------------------
+
+BSEL's NEG pin drives only gates: one local inverter makes ``neg_n`` from NEG and a second makes
+``neg_local`` from ``neg_n``, and the pi pair takes its sources from those two nodes. The
+exclusive-or forms ``pick = sel_n ^ NEG``, the Z transmission gate passes it to ``gated``, a pfet
+gated by Z holds ``gated`` high while Z is low, and one inverter drives PP, one stage fewer than
+before. BENC keeps its topology with wider pass devices, stronger B0 and B2 inverters, a two-finger
+x2_n stack and a three-finger X2 buffer. A reviewer, given the plan and this change and nothing
+else, worked the row's worst case at ss and the NEG line case on the schematics with estimated
+drain areas and 1 fF a net, before either cell was drawn. The change then reviewed had a
+two-finger PP inverter, a 0.42 um hold pfet and a three-finger X buffer; as drawn, the PP
+inverter is one finger of 0.62/0.96 um, every upper-half pfet of BSEL is 0.96 um, and BENC's X
+buffer is two fingers.
+
+What held:
+
+- Ten cells switching on one NEG line from a two-times inverter gave PP within 1% of the ideal
+  source's delay and a bump of 51.6 mV (3.2% of VDD) at ss, against 698 and 489 ps and 430 mV for
+  the cell as first drawn, which reproduces B2.
+- All 40 legal BSEL states and all eight BENC inputs, at tt and ss: no node floats, no two devices
+  fight, every gate-driving node and output sits at a rail, and no node is reduced-swing.
+- The row's worst B to PP step at ss went from 1244.7 to 943.1 ps on the schematics (24%), and at
+  tt from 658.0 to 502.3 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With NEG low the exclusive-or's transmission gate is on, and the AOI22's two series pfets
+       charge the select node, pick, gated and the PP inverter through two pass gates. A single
+       cell's arcs where PP falls got slower (A 568 to 703 ps at ss), and its worst arc improved only
+       from 727 to 703 ps. Row step 011 to 010 was unchanged (946 to 943 ps at ss).
+     - medium
+     - Not built. The reviewer found 1.44 um pull-up pfets give a 560 ps worst arc, but two fingers
+       of each of the four pfets do not fit in the 12-site column pitch beside the steering pair,
+       and 1.92 um made the row slower by loading X and X2.
+     - ``study:BSEL:select-pullup`` in signoff/pending; the per-input delays in doc/cells/BSEL.md.
+   * - W2
+     - The row bench drives B2, B1 and B0 from ideal ramps. BENC's B pins grew (B0 14.1 to 19.8 fF
+       at ss, B1 21.2 to 25.3 fF), and with each B pin driven by a two-finger inverter the row's
+       gain fell from 24% to 19%.
+     - medium
+     - Not built into the bench: both rows keep ideal B ramps, so the study's ratio favours the row
+       with heavier B pins. The input capacitances stand in BENC's Liberty and datasheet.
+     - ``study:row-slice:b-driver`` in signoff/pending, with a probe on the drawn cells.
+   * - W3
+     - Only a 0.42 um hold pfet pulled gated high: the Z-falling arc slowed from 203 to 231 ps and
+       steps into 111 got slower (612 to 650 ps at ss).
+     - low
+     - The hold pfet is 0.96 um, in the upper half's one run of p diffusion.
+     - The Z arcs in lib/ and doc/cells/BSEL.md.
+   * - W4
+     - With NEG high, X or X2 falling ahead of Z lets PP rise before Z falls: 5% of VDD at a 300 ps
+       lag and 51% at 350 ps on the schematics, against a lag of 224 ps in the row at ss.
+     - low
+     - Not built: no bench yet sweeps Z's lag on the extracted cells at ss and ss -40 C.
+     - ``study:BSEL:z-lag-margin`` in signoff/pending; the row bench counts every PP crossing of a
+       step with no PP edge as a glitch.
+   * - W5
+     - X (or X2) and Z rising together from the all-low state with NEG high, as sign-off ramps those
+       arcs, bump PP by 34% of VDD (13.5% with X2), under 50%; in the row Z lags X by about 190 ps.
+     - low
+     - Stated in BSEL's datasheet.
+     - doc/cells/BSEL.md.
+   * - W6
+     - NEG reaches the cells 165 to 260 ps before the X and X2 swap, so step 001 to 100 makes a PP
+       pulse of about 176 ps that crosses 50% twice (67% of VDD at ss, against 97 to 101% before).
+     - low
+     - The row bench times each PP to its last crossing and counts the pulses; the chain and vectors
+       benches will do the same.
+     - ``make row`` (the glitch count in build/row/ours.json); ``release:bench-chain`` and
+       ``release:bench-vectors``.
+   * - W7
+     - Row energy a step at ss rose from 329 to 408 fJ (A = 0x55) and BSEL's leakage by 16% at ss.
+     - low
+     - The Liberty was characterised again, and the row study gives the energy a step of both rows.
+     - lib/, doc/row_study.md.
+   * - W8
+     - BSEL's pin capacitances moved (NEG 10.19 to 3.26 fF, Z 0.53 to 1.09 fF), and the plan's BSEL
+       paragraph describes the cell as first drawn.
+     - low
+     - The Liberty was characterised again; this section, the README and the datasheet describe BSEL
+       as built. The plan itself is not the project's to edit.
+     - lib/, README.md, doc/cells/BSEL.md.

@@ -120,6 +120,7 @@ class Cell:
         self.gates = {}
         self.contacts = {}
         self.joins = set()
+        self.jumpers = set()
         self.bridges = []
         self.pins = {}
 
@@ -245,8 +246,9 @@ class Cell:
             raise ValueError(f"{self.name}: pad row must be one of {', '.join(ROWS)}, not {row!r}")
         on_bridge = any(h == half and low <= dbu(x) <= high and r == row for h, low, high, r in self.bridges)
         on_join = dbu(x) in self.joins and (1 - half, dbu(x)) in self.gates
-        if (half, dbu(x)) not in self.gates and not on_bridge and not on_join:
-            raise ValueError(f"{self.name}: no gate, bridge or join at x {x} um of half {half}")
+        on_jumper = dbu(x) in self.jumpers
+        if (half, dbu(x)) not in self.gates and not on_bridge and not on_join and not on_jumper:
+            raise ValueError(f"{self.name}: no gate, bridge, join or jumper at x {x} um of half {half}")
         if (half, dbu(x)) in self.contacts:
             raise ValueError(f"{self.name}: the gate at x {x} um of half {half} has a pad already")
         canvas = self.halves[half]
@@ -264,6 +266,10 @@ class Cell:
     def join(self, x):
         """Run the gate poly at x across the VPWR rail, joining both halves."""
         self.joins.add(dbu(x))
+
+    def jumper(self, x):
+        """Carry a net across the VPWR rail on a poly line between a pad in each half, with no gate on it."""
+        self.jumpers.add(dbu(x))
 
     # wiring
     def li(self, half, *points, width=None):
@@ -360,6 +366,19 @@ class Cell:
                 self._clear_of_diffusion(half, path, f"the join at x {x * DBU:.3f} um")
             self.canvas.box("poly", x * DBU - half_length, spans[(0, x)][1], x * DBU + half_length,
                             HEIGHT - spans[(1, x)][1])
+
+        # jumpers between their two pads
+        for x in self.jumpers:
+            if (0, x) in spans or (1, x) in spans or x in self.joins:
+                raise ValueError(f"{self.name}: the jumper at x {x * DBU:.3f} um runs through a gate")
+            if (0, x) not in self.contacts or (1, x) not in self.contacts:
+                raise ValueError(f"{self.name}: the jumper at x {x * DBU:.3f} um needs a pad in both halves")
+            for half in (0, 1):
+                low = ROWS[self.contacts[(half, x)]]
+                path = (x * DBU - half_length, low, x * DBU + half_length, ROW)
+                self._clear_of_diffusion(half, path, f"the jumper at x {x * DBU:.3f} um")
+            self.canvas.box("poly", x * DBU - half_length, ROWS[self.contacts[(0, x)]], x * DBU + half_length,
+                            HEIGHT - ROWS[self.contacts[(1, x)]])
 
         # keep every pad a poly space from other poly
         poly = db.Region(self.cell.shapes(self.canvas.layer("poly"))).merged()

@@ -12,9 +12,11 @@ OURS_STA = ROOT / "build" / "row" / "sta_ours.json"
 RECORD = ROOT / "flow" / "kitref" / "row_record.json"
 
 MISSES = {
-    ("ours", "tt"): "listed miss (study:row-slice:sta-ours-tt): OpenSTA on our Liberty gives 959 ps from B0 to PP1, "
-                    "about 18% over the bench's 814 ps, because it adds BENC's slowest B0 to X2 arc to BSEL's slowest "
+    ("ours", "tt"): "listed miss (study:row-slice:sta-ours-tt): OpenSTA on our Liberty gives 797 ps from B0 to PP1, "
+                    "about 20% over the bench's 665 ps, because it adds BENC's slowest B0 to X2 arc to BSEL's slowest "
                     "X2 to PP arc, a swap with X that the row never makes at once",
+    ("ours", "ss"): "listed miss (study:row-slice:sta-ours-ss): OpenSTA gives 1166 ps from B0 to PP1, about 20% over "
+                    "the bench's 973 ps, for the same reason",
 }
 
 

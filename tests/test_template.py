@@ -395,7 +395,7 @@ def test_bridge_in_an_unknown_row_is_refused():
 def test_contact_where_there_is_no_gate_is_refused():
     cell = blank()
     cell.island(0, "n", 0.6, ["VGND", "Y"], ["A"], 0.42)
-    with pytest.raises(ValueError, match="no gate, bridge or join at x 0.8 um"):
+    with pytest.raises(ValueError, match="no gate, bridge, join or jumper at x 0.8 um"):
         cell.contact(0, 0.8)
 
 
@@ -594,7 +594,7 @@ def test_pad_on_a_join_with_no_gate_across_is_refused():
     cell = blank()
     cell.island(0, "n", 0.6, ["VGND", "Y"], ["A"], 0.42)
     cell.join(1.2)
-    with pytest.raises(ValueError, match="no gate, bridge or join at x 1.2 um of half 1"):
+    with pytest.raises(ValueError, match="no gate, bridge, join or jumper at x 1.2 um of half 1"):
         cell.contact(1, 1.2)
 
 
@@ -691,3 +691,50 @@ def test_registered_cell_frame(name):
     sites = round(cell.bbox_per_layer(layout.layer(*LAYERS["prBoundary"])).width() / dbu(SITE_WIDTH))
     check_frame(layout, cell, sites)
     check_pins(layout, cell, module.PORTS)
+
+
+def jumped(p_left):
+    """A jumper at x 1.1 um between a pad in each half, beside a pfet of the lower half whose gate is at
+    p_left (its diffusion ends 0.36 um past it)."""
+    cell = blank(sites=6)
+    cell.island(0, "p", p_left, ["VPWR", "Z"], ["B"], 0.42)
+    cell.contact(0, p_left, "high")
+    cell.jumper(1.1)
+    cell.contact(0, 1.1, "low")
+    cell.contact(1, 1.1, "low")
+    return cell
+
+
+def test_jumper_carries_a_net_between_its_pads():
+    cell = jumped(0.59)
+    cell.finish()
+    column = drawn(cell, "poly").interacting(db.Region(db.Box(dbu(1.09), dbu(0.955), dbu(1.11), dbu(HEIGHT - 0.955))))
+    print(f"poly at x 1.1: {column}")
+    assert column.count() == 1
+    assert column.bbox().bottom <= dbu(0.955) and column.bbox().top >= dbu(HEIGHT - 0.955)
+
+
+def test_jumper_through_p_diffusion_is_refused():
+    cell = jumped(0.60)
+    with pytest.raises(ValueError, match="jumper at x 1.100 um .* runs within 0.075 um"):
+        cell.finish()
+
+
+def test_jumper_with_a_pad_in_one_half_is_refused():
+    cell = blank(sites=6)
+    cell.island(0, "n", 0.6, ["VGND", "Y"], ["A"], 0.42)
+    cell.contact(0, 0.6)
+    cell.jumper(1.6)
+    cell.contact(0, 1.6, "low")
+    with pytest.raises(ValueError, match="jumper at x 1.600 um needs a pad in both halves"):
+        cell.finish()
+
+
+def test_jumper_on_a_gate_is_refused():
+    cell = blank(sites=6)
+    cell.island(0, "n", 0.6, ["VGND", "Y"], ["A"], 0.42)
+    cell.jumper(0.6)
+    cell.contact(0, 0.6)
+    cell.contact(1, 0.6)
+    with pytest.raises(ValueError, match="jumper at x 0.600 um runs through a gate"):
+        cell.finish()

@@ -11,7 +11,7 @@ from . import bench, netlist, sta
 COMMAND = "python -m jetboothtile.row study"
 CORNERS = ("tt", "ss")
 SITE_UM2 = 0.46 * 5.44
-SITES = {"BENC": 18, "BSEL": 12}
+SITES = {"BENC": 22, "BSEL": 12}
 
 
 def run_name():
