@@ -21,7 +21,11 @@ lower half holds the AOI22 and the transmission gate of the exclusive-or, whose 
 from the NEG inverters' columns. The select node crosses the VPWR rail on the pi pair's gate, and
 pick on a poly jumper. A, AM and NEG drive only gates, so a select change draws no charge from the
 a-lines or the row's NEG line; the drive bench above shows how little a 5 kohm a-line driver moves
-the select delays. The leakage is that of the low-threshold nfet_01v8_lvt used in every cell.
+the select delays. Sign-off ramps X (or X2) and Z together out of the all-low state. With NEG high
+the Z gate then passes pick before the select node has settled, and the design review's schematic
+probe (finding W5) saw PP bump by up to 34% of VDD with X and 13.5% with X2 before settling low. In
+the row Z lags X and X2, which keeps that bump small. The leakage is that of the low-threshold
+nfet_01v8_lvt used in every cell.
 """
 # the drive bench of doc/cells/BSEL.md measures this cell
 DRIVE_BENCH = True

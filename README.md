@@ -12,8 +12,8 @@ package on klayout.db, with its own PCells, and use only `sky130_fd_pr__nfet_01v
 | cell | function | inputs | outputs | width |
 |---|---|---|---|---|
 | FA_X1 | full adder, static mirror adder with output inverters | A, B, CIN | SUM, COUT | 10 sites (4.60 um) |
-| BENC | radix-4 Booth encoder, pass-transistor XNORs and buffered outputs | B2, B1, B0 | NEG, X, X2, Z, ZN | 18 sites (8.28 um) |
-| BSEL | partial-product select, PP = Z & ((X & A \| X2 & AM) ^ NEG): AOI22 select, pass XNOR, Z transmission gate, buffer | A, AM, X, X2, Z, ZN, NEG | PP | 12 sites (5.52 um) |
+| BENC | radix-4 Booth encoder, pass-transistor XNORs and buffered outputs | B2, B1, B0 | NEG, X, X2, Z, ZN | 22 sites (10.12 um) |
+| BSEL | partial-product select, PP = Z & ((X & A \| X2 & AM) ^ NEG): AOI22 select, pass exclusive-or with local NEG inverters, Z transmission gate, output inverter | A, AM, X, X2, Z, ZN, NEG | PP | 12 sites (5.52 um) |
 | TAP | nwell tie to VPWR and substrate tie to VGND | | | 2 sites (0.92 um) |
 
 BENC follows the extended truth table of the radix-4 Booth encoder in CNTFET (its Table 2):
@@ -31,8 +31,9 @@ BSEL's legal inputs are `(Z ^ ZN) & !(X & X2) & (!Z | X | X2)`: BENC makes Z fro
 the array Z lags them and X or X2 may be high while Z is still low. Sign-off and the characteriser
 step Z with ZN, and X with X2, because neither pin of such a pair can move alone inside the legal
 set. With X and X2 both low the AOI22's two series pfets hold the select node high, and with Z low
-an nfet gated by ZN holds the node behind the Z gate at VGND, so no node floats and no two devices
-fight in any legal state. A BSEL whose A and AM are tied low gives Z & NEG, the row's negation
+a pfet gated by Z holds the node behind the Z gate at VPWR, so no node floats and no two devices
+fight in any legal state. NEG drives only gates: two local inverters give the pass exclusive-or
+both polarities of NEG, so a select change draws no charge from the row's NEG line. A BSEL whose A and AM are tied low gives Z & NEG, the row's negation
 correction bit.
 
 Each logic cell has a datasheet in doc/cells/ (FA_X1.md, BENC.md, BSEL.md) with its pins, area, delays,
@@ -71,11 +72,11 @@ wiring.
 The cells were redrawn on this template from the first one, which placed every gate on a 0.68 um
 pitch. BENC's two pass XNORs keep that pitch. Each of their four local nets (B1, the steering
 input, its inverse and the XNOR output) crosses the mid pad row on li1 between two gate pads, which
-needs li.3's 0.17 um on both sides of the strip, so 0.68 um between the gates. BENC's pass devices
-(0.52 and 0.78 um) and logic devices (0.62 and 0.96 um) fit only the mid pad row, and no routing of
-the XNORs on the dense pitches was found, so BENC is one site over the template's aim of 17
-(`study:template:BENC-sites` in signoff/pending). BENC also lost the inverter and NOR that made z_n from x_n and
-qn; z_n is now the inverse of z_p, which is the same function with four fewer devices.
+needs li.3's 0.17 um on both sides of the strip, so 0.68 um between the gates. BENC's devices (0.62
+and 0.96 um) fit only the mid pad row, and no routing of the XNORs on the dense pitches was found.
+BENC also lost the inverter and NOR that made z_n from x_n and qn; z_n is now the inverse of z_p,
+which is the same function with four fewer devices. When BENC was redrawn for the row (below) it
+grew to 22 sites, past the template's aim of 17 (`study:template:BENC-sites` in signoff/pending).
 
 | cell | template | sites | area (um2) | over kit cell | CELL.area_um2 | CELL.wiring_fF | worst delay at tt (ns) | rise plus fall energy at tt (fJ) |
 |---|---|---|---|---|---|---|---|---|
@@ -93,6 +94,38 @@ comparable with the current datasheets. Runs:
 |---|---|---|
 | P | `signoff run signoff/cells.toml --only lvs,pex`, and the committed lib/jetboothtile__tt_025C_1v80.lib | a clone of cea4541 |
 | Q | `signoff run signoff/cells.toml` (verdict SIGNOFF OPEN, on routed and the unbuilt cells' swing rows), and lib/jetboothtile__tt_025C_1v80.lib from `make lib` | 4cf065b |
+
+## Redrawn for the row
+
+BENC and BSEL were redrawn from where the row study (doc/row_study.md) showed the time going. In
+BSEL, NEG now drives only gates: a local inverter makes `neg_n` and a second one `neg_local`, and
+the pi pair takes its sources from those two nodes, so a select change no longer discharges the
+cell's inner nodes into the row's NEG line. The exclusive-or forms `pick = sel_n ^ NEG`, so one
+output inverter follows the Z gate where two did, and a pfet gated by Z holds `gated` at VPWR while Z
+is low. The AOI22's nfets, the steering pair and the pi pair are 0.62/0.96 um. BSEL stays at 12
+sites: its upper half holds the output inverter, the Z gate and hold pfet, the pi pair and both NEG
+inverters on one run of p diffusion, and its lower half the AOI22 and the exclusive-or's
+transmission gate, whose gates come down on the NEG inverters' poly. pick crosses the VPWR rail on
+a poly jumper (`Cell.jumper`), a poly line between a pad in each half with no gate on it, which
+the template keeps 0.075 um from every diffusion it passes. BENC keeps its topology with 0.62/0.96
+um pass devices, two-finger B0 and B2 inverters, a two-finger x2_n stack and three-finger X and X2
+buffers, in 22 sites.
+
+| figure at tt | before | now | kit row | now over kit row |
+|---|---|---|---|---|
+| worst B to PP on the row bench | 813.9 ps | 664.9 ps | 852.3 ps | 0.78 |
+| worst A to PP on the row bench | 513.5 ps | 407.3 ps | 525.9 ps | 0.77 |
+| X2 at BENC's output, worst step | 436 ps | 351 ps | | |
+| X2 to PP through BSEL, worst step | 378 ps | 314 ps | | |
+| energy a step | 459 fJ | 469 fJ | 633 fJ | 0.74 |
+| cells of the row | 345.3 um2 | 355.3 um2 | 356.6 um2 | 1.00 |
+
+At ss the worst B to PP delay is 972.9 ps against the kit row's 1273.6 ps (0.76). The bar of 0.8
+times the kit row is met at both corners, and the plan's aim of 0.6 is not
+(`study:row-slice:target` in signoff/pending). The worst step is still 101 to 100 under A = 0x55, an
+X to X2 swap, and the time still goes to x_n (charged from the B0 inverter through a pass pfet) and
+to pick (charged from `neg_local` through the pi pfet). "Before" is the row study of cbebd12, "now"
+and the kit row are doc/row_study.md.
 
 ## Set-up
 
@@ -256,6 +289,15 @@ The drive bench (benches/drive.sp, run by `make drive` on the extracted BSEL) dr
 lines of four BSELs through 5 kohm, or directly, swaps X and X2 of all four at once and writes the
 X to PP and X2 to PP delays at tt and ss to build/bench/drive.json. BSEL's A and AM drive only
 gates, so the two sources should give the same delays, and BSEL's datasheet shows both.
+
+The NEG line bench (`make neg`, jetboothtile/neg.py, on the extracted BSEL) puts ten BSELs on one
+NEG line, a met3 ladder of the row's segments driven by a two-finger inverter of BENC's buffer
+sizes, holds A high, AM low and Z high, and swaps X and X2 of all ten together and back, with NEG
+held low and then high. The same runs with NEG from an ideal source at every cell give the
+reference. It writes each corner's worst PP delay from each source, the driven line's excess over
+the ideal one and the largest bump on NEG at the far end to build/bench/neg.json, and fails where
+the excess passes 5% or the bump reaches 10% of the supply. BSEL's NEG drives only gates, so the two
+sources should agree.
 
 The row bench (`make row`) runs the first stage of the BOOTH8X8 front end in ngspice: one extracted
 BENC drives the five select lines of the nine BSELs of a partial-product row and its correction BSEL,
