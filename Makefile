@@ -116,7 +116,7 @@ row-study: row
 
 test: pytest signoff
 
-pytest: char kit-point row
+pytest: char kit-point row neg
 	@$(call timed,pytest,$(PYTHON) -m pytest -v tests)
 
 # Sign-off of the leaf library at every corner: corners.toml includes cells.toml and adds the cold ones

@@ -591,7 +591,8 @@ What held:
      - medium
      - Not built into the bench: both rows keep ideal B ramps, so the study's ratio favours the row
        with heavier B pins. The input capacitances stand in BENC's Liberty and datasheet.
-     - ``study:row-slice:b-driver`` in signoff/pending, with a probe on the drawn cells.
+     - ``study:row-slice:b-driver`` in signoff/pending; BENC's B pin capacitances in lib/ and
+       doc/cells/BENC.md.
    * - W3
      - Only a 0.42 um hold pfet pulled gated high: the Z-falling arc slowed from 203 to 231 ps and
        steps into 111 got slower (612 to 650 ps at ss).
@@ -602,9 +603,12 @@ What held:
      - With NEG high, X or X2 falling ahead of Z lets PP rise before Z falls: 5% of VDD at a 300 ps
        lag and 51% at 350 ps on the schematics, against a lag of 224 ps in the row at ss.
      - low
-     - Not built: no bench yet sweeps Z's lag on the extracted cells at ss and ss -40 C.
+     - Not built as a bench. A probe on the RC-extracted cells of 99176bc measured the lag in the
+       row at ss at 247 to 266 ps (steps 110 to 111, 101 to 111 and 001 to 000), and one extracted
+       BSEL with a 53 ps select ramp bumped PP by at most 0.5% of VDD up to a 300 ps lag, and by 2.3%
+       (X) and 28.6% (X2) at 350 ps at ss, 0.4% and 15.8% at ss -40 C.
      - ``study:BSEL:z-lag-margin`` in signoff/pending; the row bench counts every PP crossing of a
-       step with no PP edge as a glitch.
+       step with no PP edge as a glitch, and saw none at tt and ss.
    * - W5
      - X (or X2) and Z rising together from the all-low state with NEG high, as sign-off ramps those
        arcs, bump PP by 34% of VDD (13.5% with X2), under 50%; in the row Z lags X by about 190 ps.

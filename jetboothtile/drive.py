@@ -76,58 +76,68 @@ def check_delay(name, seconds):
     return seconds * 1e12
 
 
-def parse_delays(text, where):
-    """The deck's four delays in ps from an ngspice log."""
+def read_measures(text, where, names, error=DriveError):
+    """The value of each named measure in an ngspice log, each printed exactly once."""
     found = {}
     for line in text.splitlines():
         words = line.split("=", 1)
         name = words[0].strip()
-        if name not in MEASURES or len(words) != 2:
+        if name not in names or len(words) != 2:
             continue
         if name in found:
-            raise DriveError(f"{where}: {name} is printed twice")
-        value = words[1].split()
+            raise error(f"{where}: {name} is printed twice")
         try:
-            found[name] = float(value[0])
+            found[name] = float(words[1].split()[0])
         except (IndexError, ValueError):
-            raise DriveError(f"{where}: garbled measure line '{line.strip()}'") from None
-    missing = [name for name in MEASURES if name not in found]
+            raise error(f"{where}: garbled measure line '{line.strip()}'") from None
+    missing = [name for name in names if name not in found]
     if missing:
-        raise DriveError(f"{where}: ngspice printed no {', '.join(missing)}")
+        raise error(f"{where}: ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def parse_delays(text, where):
+    """The deck's four delays in ps from an ngspice log."""
+    found = read_measures(text, where, MEASURES)
     return {name: check_delay(name, found[name]) for name in MEASURES}
 
 
 # runs
 
-def run_corner(corner, netlist, folder, models, program=None, timeout=SECONDS):
-    """Run the deck at one corner in its own folder; the four delays in ps."""
+def batch(folder, deck, where, program=None, timeout=SECONDS, error=DriveError):
+    """Run one deck in ngspice's batch mode in its folder with one thread; the text of its whole log."""
     program = program or shutil.which("ngspice")
     if not program:
-        raise DriveError("ngspice is not on PATH")
+        raise error("ngspice is not on PATH")
+    log_path = Path(folder) / (Path(deck).stem + ".log")
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run([program, "-b", Path(deck).name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise error(f"{where}: ngspice timed out after {timeout:g} s; see {log_path}") from None
+    if result.returncode != 0:
+        raise error(f"{where}: ngspice exited with {result.returncode}; see {log_path}")
+
+    # stop on any error line, a failed measure among them
+    text = log_path.read_text()
+    for line in text.splitlines():
+        if re.search(r"\berror\b|failed", line, re.IGNORECASE):
+            raise error(f"{where}: ngspice reported '{line.strip()}'; see {log_path}")
+    return text, log_path
+
+
+def run_corner(corner, netlist, folder, models, program=None, timeout=SECONDS):
+    """Run the deck at one corner in its own folder; the four delays in ps."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "drive.sp"
     deck.write_text(deck_text(DECK.read_text(), models, Path(netlist).resolve(), corner))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    log_path = folder / "ngspice.log"
 
-    # run with one thread and keep the whole log
     print(f"{corner.name}: running {deck}", flush=True)
     start = time.monotonic()
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run([program, "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise DriveError(f"{corner.name}: ngspice timed out after {timeout:g} s; see {log_path}") from None
-    if result.returncode != 0:
-        raise DriveError(f"{corner.name}: ngspice exited with {result.returncode}; see {log_path}")
-
-    # stop on any error line, a failed measure among them
-    text = log_path.read_text()
-    for line in text.splitlines():
-        if re.search(r"\berror\b|failed!", line, re.IGNORECASE):
-            raise DriveError(f"{corner.name}: ngspice reported '{line.strip()}'; see {log_path}")
+    text, log_path = batch(folder, deck, corner.name, program, timeout)
     delays = parse_delays(text, log_path)
     print(f"{corner.name}: done in {time.monotonic() - start:.0f} s", flush=True)
     return delays
@@ -150,18 +160,28 @@ def report(netlist, results):
                         for name, delays in results.items()}}
 
 
-def main(argv=None):
-    description = f"Measure BSEL's select delays with A and AM driven through {SOURCE_OHMS} ohm and directly."
-    parser = argparse.ArgumentParser(prog=COMMAND, description=description)
+def bench_arguments(command, description, argv):
+    """Parsed arguments of a bench on a BSEL netlist."""
+    parser = argparse.ArgumentParser(prog=command, description=description)
     parser.add_argument("--netlist", type=Path, required=True, help="BSEL netlist, extracted or schematic")
     parser.add_argument("--out", type=Path, required=True, help="JSON report; the runs go in a folder beside it")
     parser.add_argument("--corners", default=",".join(CORNERS), help=f"corners (default {','.join(CORNERS)})")
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
+
+def bench_setup(args):
+    """The chosen corners and the model library, once the netlist is found fit to run."""
+    chosen = corners.select(args.corners)
+    models = corners.models()
+    check_netlist(args.netlist)
+    return chosen, models
+
+
+def main(argv=None):
+    description = f"Measure BSEL's select delays with A and AM driven through {SOURCE_OHMS} ohm and directly."
+    args = bench_arguments(COMMAND, description, argv)
     try:
-        chosen = corners.select(args.corners)
-        models = corners.models()
-        check_netlist(args.netlist)
+        chosen, models = bench_setup(args)
         results = {}
         for corner in chosen:
             folder = args.out.parent / args.out.stem / corner.name

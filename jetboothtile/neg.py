@@ -1,19 +1,16 @@
 """BSEL NEG line bench"""
 
-import argparse
 import json
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .cells import bsel
 from .char import corners
-from .drive import DriveError, check_netlist
+from .drive import DriveError, batch, bench_arguments, bench_setup, read_measures
 from .row import netlist as row_netlist
 
 COMMAND = "python -m jetboothtile.neg"
@@ -93,21 +90,7 @@ def deck(models, netlist, corner, source, level):
 
 def parse(text, where):
     """The four measures of one run, in seconds and volts."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split("=", 1)
-        name = words[0].strip()
-        if name not in MEASURES or len(words) != 2:
-            continue
-        if name in found:
-            raise NegError(f"{where}: {name} is printed twice")
-        try:
-            found[name] = float(words[1].split()[0])
-        except (IndexError, ValueError):
-            raise NegError(f"{where}: garbled measure line '{line.strip()}'") from None
-    missing = [name for name in MEASURES if name not in found]
-    if missing:
-        raise NegError(f"{where}: ngspice printed no {', '.join(missing)}")
+    found = read_measures(text, where, MEASURES, NegError)
     for name in ("first", "second"):
         if not math.isfinite(found[name]) or not 0 < found[name] < (SWAP_NS[1] - SWAP_NS[0]) * 1e-9:
             raise NegError(f"{where}: {name} delay {found[name]:g} s lies outside its select state")
@@ -140,52 +123,36 @@ def judge(result):
 # runs
 
 def run(corner, netlist, folder, models, source, level, program=None, timeout=SECONDS):
-    program = program or shutil.which("ngspice")
-    if not program:
-        raise NegError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"neg_{source}_{level}.sp"
     path.write_text(deck(models, Path(netlist).resolve(), corner, source, level))
-    log_path = path.with_suffix(".log")
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run([program, "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise NegError(f"{corner.name}: ngspice timed out after {timeout:g} s; see {log_path}") from None
-    if result.returncode != 0:
-        raise NegError(f"{corner.name}: ngspice exited with {result.returncode}; see {log_path}")
-    text = log_path.read_text()
-    for line in text.splitlines():
-        if re.search(r"\berror\b|failed", line, re.IGNORECASE):
-            raise NegError(f"{corner.name}: ngspice reported '{line.strip()}'; see {log_path}")
+    text, log_path = batch(folder, path, corner.name, program, timeout, NegError)
     return parse(text, log_path)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Ten BSELs switching on one NEG line, driven or ideal.")
-    parser.add_argument("--netlist", type=Path, required=True, help="BSEL netlist, extracted or schematic")
-    parser.add_argument("--out", type=Path, required=True, help="JSON report; the runs go in a folder beside it")
-    parser.add_argument("--corners", default=",".join(CORNERS), help=f"corners (default {','.join(CORNERS)})")
-    args = parser.parse_args(argv)
-
+    args = bench_arguments(COMMAND, "Ten BSELs switching on one NEG line, driven or ideal.", argv)
     try:
-        chosen = corners.select(args.corners)
-        models = corners.models()
-        check_netlist(args.netlist)
+        chosen, models = bench_setup(args)
         results, faults = {}, []
+
+        # every run in its own ngspice process, one thread each
+        start = time.monotonic()
+        keys = [(corner, source, level) for corner in chosen for source in SOURCES for level in LEVELS]
+        print(f"{len(keys)} runs of {CELLS} cells at {', '.join(corner.name for corner in chosen)}", flush=True)
+        with ThreadPoolExecutor(max_workers=min(len(keys), os.cpu_count() or 1)) as pool:
+            futures = {key: pool.submit(run, key[0], args.netlist, args.out.parent / args.out.stem / key[0].name, models,
+                                        key[1], key[2]) for key in keys}
+            done = {key: future.result() for key, future in futures.items()}
         for corner in chosen:
-            start = time.monotonic()
-            print(f"{corner.name}: four runs of {CELLS} cells", flush=True)
-            runs = {(source, level): run(corner, args.netlist, args.out.parent / args.out.stem / corner.name, models,
-                                         source, level) for source in SOURCES for level in LEVELS}
+            runs = {(source, level): done[corner, source, level] for source in SOURCES for level in LEVELS}
             results[corner.name] = figures(runs, corner.vdd)
             faults += [f"{corner.name}: {fault}" for fault in judge(results[corner.name])]
             result = results[corner.name]
             print(f"{corner.name}: worst PP delay {result['ideal_ps']:.1f} ps ideal, {result['driven_ps']:.1f} ps driven "
-                  f"({100 * result['excess']:+.1f}%), NEG bump {result['bump_mv']:.1f} mV, "
-                  f"{time.monotonic() - start:.0f} s", flush=True)
+                  f"({100 * result['excess']:+.1f}%), NEG bump {result['bump_mv']:.1f} mV", flush=True)
+        print(f"{len(keys)} runs in {time.monotonic() - start:.0f} s", flush=True)
     except (DriveError, corners.CornerError) as error:
         print(f"neg: {error}", file=sys.stderr)
         return 1

@@ -72,3 +72,12 @@ def test_bump_at_ten_percent_fails():
     print(inside, outside)
     assert neg.judge(inside) == []
     assert "not under 10%" in neg.judge(outside)[0]
+
+
+def test_a_missing_netlist_stops_the_bench(tmp_path, capsys):
+    out = tmp_path / "neg.json"
+    status = neg.main(["--netlist", str(tmp_path / "BSEL.spice"), "--out", str(out), "--corners", "ss"])
+    message = capsys.readouterr().err
+    print(message)
+    assert status != 0 and "BSEL.spice is missing" in message
+    assert not out.exists()

@@ -13,9 +13,12 @@ DATASHEET_NOTE = """
 The kit has no Booth encoder, so BENC is set beside xor2_1, the gate at the heart of its X output.
 BENC does more: it makes five outputs, each through a buffer sized for a partial-product row (three
 fingers for X and X2, two for NEG, Z and ZN), so it is larger, slower to X and spends more energy
-than one exclusive or. The B1 input drives the sources of both pass XNORs as well as gates, which is
-why its capacitance is the largest. The cell is 22 sites. The pass devices of the two XNORs keep a
-0.68 um gate pitch so that their four local nets can cross between gate pads on li1, and the rest,
+than one exclusive or. The B1 input drives the sources of both pass XNORs as well as gates, and B0
+and B2 their sources and a two-finger inverter each, so the B pins draw more charge than a gate
+input of the same drive would. The row bench drives them from ideal ramps, which hides that load
+(design review W2). The cell is 22 sites (10.12 um), beside the 55.2 um of the BOOTH8X8 row that it
+drives (nine BSELs and the correction BSEL, of 12 sites each). The pass devices of the two XNORs keep
+a 0.68 um gate pitch so that their four local nets can cross between gate pads on li1, and the rest,
 with the two-finger inverters of B0 and B2 and the two-finger nfet stack of x2_n, sits on the
 template's dense pitches. Its leakage is that of the low-threshold nfet_01v8_lvt used in every cell.
 """

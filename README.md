@@ -124,8 +124,8 @@ At ss the worst B to PP delay is 972.9 ps against the kit row's 1273.6 ps (0.76)
 times the kit row is met at both corners, and the plan's aim of 0.6 is not
 (`study:row-slice:target` in signoff/pending). The worst step is still 101 to 100 under A = 0x55, an
 X to X2 swap, and the time still goes to x_n (charged from the B0 inverter through a pass pfet) and
-to pick (charged from `neg_local` through the pi pfet). "Before" is the row study of cbebd12, "now"
-and the kit row are doc/row_study.md.
+to pick (charged from `neg_local` through the pi pfet). "Before" is the row slice study as committed
+at cbebd12, and "now" and the kit row are the row slice study (doc/row_study.md) of runs on 6a362a2.
 
 ## Set-up
 
@@ -297,7 +297,19 @@ held low and then high. The same runs with NEG from an ideal source at every cel
 reference. It writes each corner's worst PP delay from each source, the driven line's excess over
 the ideal one and the largest bump on NEG at the far end to build/bench/neg.json, and fails where
 the excess passes 5% or the bump reaches 10% of the supply. BSEL's NEG drives only gates, so the two
-sources should agree.
+sources should agree. CI runs it inside `make test`, before pytest, with its eight ngspice runs side
+by side. tests/test_neg_agreement.py holds the ideal source's delay within 3% of BSEL's slowest X or
+X2 to PP arc in the Liberty at the same slew and load, which sign-off simulates again, and holds the
+driven line to the limits. On the cells of 6a362a2 (`make neg`):
+
+| corner | PP delay, ideal NEG | PP delay, driven NEG | excess | NEG bump | Liberty X or X2 to PP |
+|---|---|---|---|---|---|
+| tt | 400.2 ps | 400.7 ps | +0.1% | 57.2 mV (3.2% of VDD) | 400.3 ps |
+| ss | 615.8 ps | 617.8 ps | +0.3% | 50.4 mV (3.2% of VDD) | 615.9 ps |
+
+The design review's schematic probe of the same case (section "Row redraw of BENC and BSEL") saw
+the driven line within 1% and a bump of 51.6 mV at ss. The cell as first drawn, whose pi nfet took its source
+from NEG, gave 597 ps against 383 ps and a 479 mV bump there (design review B2).
 
 The row bench (`make row`) runs the first stage of the BOOTH8X8 front end in ngspice: one extracted
 BENC drives the five select lines of the nine BSELs of a partial-product row and its correction BSEL,

@@ -53,6 +53,7 @@ times grew alike, so a CPU second on this machine is worth less when the host un
 | a later run | 3a3e584 | 8 | 18.2 | 103.5 | 74.0 | 23.2 |
 | a later run, timed with `/usr/bin/time -v` | 3a3e584 | 8 | 18.3 | 102.7 | 72.5 | 23.6 |
 | with the row bench, timed with `/usr/bin/time -v` | d5f1049 | 8 | 21.2 | 112.3 | 76.8 | 25.3 |
+| BENC and BSEL redrawn, timed with `/usr/bin/time -v` | 6a362a2 | 8 | 21.8 | 115.8 | 79.4 | 26.3 |
 
 Every run stays within both of the plan's bounds. This release's target of at most 95 CPU minutes
 (aim 85) for the three built cells held in the first run only, and `budget:cpu-minutes` stands in
@@ -103,6 +104,29 @@ row's bench was shorter than the 8-core one, on a quieter host. `make row kitrow
 on 2 cores, and its record held the same figures as the committed one, run names and CPU times
 aside. The kit row's netlist holds 446 transistors and 4498 resistors and takes ten times our row's
 CPU time a corner.
+
+## The row redraw
+
+BENC and BSEL were redrawn for the row (BENC from 44 to 54 devices, BSEL from 23 to 25), and CI
+gained no step. Both runs are `.ci/run` on a clean clone of 6a362a2 with an empty HOME, timed with
+`/usr/bin/time -v`: on all 8 cores, and under `taskset -c 0,1`. The CPU minutes and core use are
+those of the 8-core run, as each step printed them.
+
+| step | CPU minutes | core use on 8 cores | wall minutes on 8 cores | wall minutes on 2 cores |
+|---|---|---|---|---|
+| Debian packages, the tool check, the Python environment and draw cells | 0.4 | 1.0 | 0.4 | TWO_SETUP |
+| `signoff extract` of the cells and of fa_1 and xor2_1 | 0.3 | 2.1 | 0.1 | TWO_EXTRACT |
+| characterise FA_X1, BENC and BSEL at tt and ss | 79.4 | 7.7 | 10.3 | TWO_CHAR |
+| kit cells beside the leaf cells (`make kit-point`) | 2.3 | 6.8 | 0.3 | TWO_KIT |
+| row bench and row timing (`make row`) | 3.1 | 2.0 | 1.6 | TWO_ROW |
+| pytest | 4.0 | 1.2 | 3.4 | TWO_PYTEST |
+| `signoff run signoff/corners.toml`, with its 3 fault copies | 26.3 | 4.7 | 5.7 | TWO_SIGNOFF |
+| whole run | 115.8 | 5.3 | 21.8 | TWO_WHOLE |
+
+Both bounds hold on 8 cores: 115.8 of the 200 CPU minutes, and 21.8 of the 50 minutes. TWO_SUMMARY
+The characterisation took 79.4 CPU minutes, against 76.8 in the run of d5f1049 with the cells as
+first drawn, and stays the largest step. This release's target of at most 95 CPU minutes is not met
+(`budget:cpu-minutes` in signoff/pending).
 
 ## Projection for the leaf library
 

@@ -10,20 +10,20 @@ Both rows run through one ngspice bench (`python -m jetboothtile.row bench`) on 
 
 | corner | row | worst B to PP | worst A to PP | OpenSTA B to PP | bench against OpenSTA | energy a step | cell area |
 |---|---|---|---|---|---|---|---|
-| tt | ours | 813.9 ps | 513.5 ps | 959.2 ps | +17.9% (disagree) | 459.1 fJ | 345.3 um2 |
+| tt | ours | 664.9 ps | 407.3 ps | 796.9 ps | +19.9% (disagree) | 468.8 fJ | 355.3 um2 |
 | tt | kit | 852.3 ps | 525.9 ps | 782.7 ps | -8.2% (agree) | 632.8 fJ | 356.6 um2 |
-| ss | ours | 1239.9 ps | 806.6 ps | 1414.6 ps | +14.1% (agree) | 364.3 fJ | 345.3 um2 |
+| ss | ours | 972.9 ps | 626.6 ps | 1166.0 ps | +19.9% (disagree) | 376.8 fJ | 355.3 um2 |
 | ss | kit | 1273.6 ps | 779.9 ps | 1458.4 ps | +14.5% (agree) | 504.4 fJ | 356.6 um2 |
 
-Our row's worst B to PP delay on the bench is 0.96 times the kit row's at tt and 0.97 times the kit row's at ss. The specification's aim is a row of at most 0.6 times the kit row's delay. Our row's cells cover 345.3 um2 (18 sites of BENC and 10 BSELs of 12), and the kit row's 41 logic cells 356.6 um2, without its taps and fill. Energy a step is the supply energy of a step averaged over the 99 steps, loads included. The bench and OpenSTA agree when they lie within 15% of the bench's figure.
+Our row's worst B to PP delay on the bench is 0.78 times the kit row's at tt and 0.76 times the kit row's at ss. The specification's aim is a row of at most 0.6 times the kit row's delay. Our row's cells cover 355.3 um2 (22 sites of BENC and 10 BSELs of 12), and the kit row's 41 logic cells 356.6 um2, without its taps and fill. Energy a step is the supply energy of a step averaged over the 99 steps, loads included. The bench and OpenSTA agree when they lie within 15% of the bench's figure.
 
 ## Worst steps
 
 | corner | row | worst B to PP step | worst A to PP step |
 |---|---|---|---|
-| tt | ours | PP1 fall, B 101 to 100 at A 55 | PP1 fall, A FF to 00 at B 001 |
+| tt | ours | PP1 fall, B 101 to 100 at A 55 | PP6 fall, A 55 to AA at B 010 |
 | tt | kit | PP7 fall, B 010 to 011 at A AA | PP7 fall, A 55 to AA at B 011 |
-| ss | ours | PP1 fall, B 101 to 100 at A 55 | PP8 rise, A 55 to AA at B 001 |
+| ss | ours | PP1 fall, B 101 to 100 at A 55 | PP2 fall, A 55 to AA at B 001 |
 | ss | kit | PP0 fall, B 010 to 000 at A FF | PP7 fall, A 55 to AA at B 011 |
 
 ## Where the time goes
@@ -32,19 +32,19 @@ OpenSTA's worst B to PP path of each row, on the row's own Liberty (ours with th
 
 | corner | row | path | stages | largest stage |
 |---|---|---|---|---|
-| tt | ours | B0 to PP1, 959.2 ps | encoder/X2 (BENC, rise) 465 ps, select1/PP (BSEL, rise) 494 ps | BSEL (51%) |
+| tt | ours | B0 to PP1, 796.9 ps | encoder/X2 (BENC, rise) 376 ps, select1/PP (BSEL, fall) 420 ps | BSEL (53%) |
 | tt | kit | B0 to PP6, 782.7 ps | _34_/Y (sky130_fd_sc_hd__inv_12, fall) 28 ps, _74_/SUM (sky130_fd_sc_hd__ha_4, fall) 281 ps, _67_/X (sky130_fd_sc_hd__a22o_2, fall) 237 ps, _68_/X (sky130_fd_sc_hd__a32o_2, fall) 237 ps | sky130_fd_sc_hd__ha_4 (36%) |
-| ss | ours | B0 to PP1, 1414.6 ps | encoder/X2 (BENC, rise) 654 ps, select1/PP (BSEL, rise) 761 ps | BSEL (54%) |
+| ss | ours | B0 to PP1, 1166.0 ps | encoder/X2 (BENC, rise) 519 ps, select1/PP (BSEL, fall) 647 ps | BSEL (55%) |
 | ss | kit | B1 to PP0, 1458.4 ps | _35_/Y (sky130_fd_sc_hd__inv_2, fall) 67 ps, _74_/SUM (sky130_fd_sc_hd__ha_4, rise) 616 ps, _40_/Y (sky130_fd_sc_hd__nand2_1, fall) 174 ps, _41_/X (sky130_fd_sc_hd__mux2_2, fall) 601 ps | sky130_fd_sc_hd__ha_4 (42%) |
 
-At tt the largest stage of our row's path is BSEL (494 ps, 51% of the path), and of the kit row's sky130_fd_sc_hd__ha_4 (281 ps, 36%).
+At tt the largest stage of our row's path is BSEL (420 ps, 53% of the path), and of the kit row's sky130_fd_sc_hd__ha_4 (281 ps, 36%).
 
 On the bench, our row's worst B to PP step splits at the select lines. The table gives the 50% time of each select line that moved in that step, at BENC's output and at the far end of the row, and the rest of the delay, which BSEL takes.
 
 | corner | select lines at BENC | at the far end | BSEL, from the latest line |
 |---|---|---|---|
-| tt | X 332 ps, X2 436 ps | X 332 ps, X2 436 ps | 378 ps after X2 |
-| ss | X 472 ps, X2 614 ps | X 472 ps, X2 614 ps | 626 ps after X2 |
+| tt | X 271 ps, X2 351 ps | X 272 ps, X2 351 ps | 314 ps after X2 |
+| ss | X 376 ps, X2 484 ps | X 376 ps, X2 484 ps | 489 ps after X2 |
 
 ## The kit row's cells
 
@@ -73,12 +73,12 @@ The bench runs ngspice at reltol 0.0001 and trtol 7, ngspice's own truncation to
 
 | corner | figure | trtol 7 | trtol 0.1 | difference |
 |---|---|---|---|---|
-| tt | worst B to PP | 813.9 ps | 809.0 ps | +0.61% |
-| tt | worst A to PP | 513.5 ps | 510.7 ps | +0.55% |
-| tt | energy a step | 459.1 fJ | 461.2 fJ | -0.46% |
-| ss | worst B to PP | 1239.9 ps | 1232.9 ps | +0.57% |
-| ss | worst A to PP | 806.6 ps | 802.7 ps | +0.49% |
-| ss | energy a step | 364.3 fJ | 365.6 fJ | -0.34% |
+| tt | worst B to PP | 664.9 ps | 664.5 ps | +0.06% |
+| tt | worst A to PP | 407.3 ps | 408.8 ps | -0.37% |
+| tt | energy a step | 468.8 fJ | 470.1 fJ | -0.28% |
+| ss | worst B to PP | 972.9 ps | 972.2 ps | +0.07% |
+| ss | worst A to PP | 626.6 ps | 629.1 ps | -0.40% |
+| ss | energy a step | 376.8 fJ | 377.9 fJ | -0.30% |
 
 The kit row was run at the bench's setting only.
 
@@ -90,9 +90,9 @@ Every input comes from an ideal source, so neither row pays for its input capaci
 
 | figures | command | run |
 |---|---|---|
-| our row, bench | `make row` | 99a6884, 2026-12-21 04:34 UTC |
-| our row, OpenSTA | `make row` | 99a6884, 2026-12-21 04:34 UTC |
-| kit row, flow and extraction, recorded | `make kitrow` | 99a6884, 2026-12-21 04:52 UTC |
-| kit row, bench | `make kitrow` | 99a6884, 2026-12-21 04:47 UTC |
-| kit row, OpenSTA | `make kitrow` | 99a6884, 2026-12-21 04:47 UTC |
-| our row, bench at trtol 0.1 | `make kitrow` | 99a6884, 2026-12-21 04:52 UTC |
+| our row, bench | `make row` | 6a362a2, 2026-12-21 08:41 UTC |
+| our row, OpenSTA | `make row` | 6a362a2, 2026-12-21 08:41 UTC |
+| kit row, flow and extraction, recorded | `make kitrow` | 6a362a2, 2026-12-21 09:12 UTC |
+| kit row, bench | `make kitrow` | 6a362a2, 2026-12-21 09:08 UTC |
+| kit row, OpenSTA | `make kitrow` | 6a362a2, 2026-12-21 09:08 UTC |
+| our row, bench at trtol 0.1 | `make kitrow` | 6a362a2, 2026-12-21 09:12 UTC |

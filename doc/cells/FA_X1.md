@@ -131,7 +131,7 @@ FA_X1 is 10 sites on the dense template, 1.25 times fa_1's area in a double-heig
 
 | run | command | made |
 |---|---|---|
-| A | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-21 01:07 UTC on a2eade6 |
-| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 daec5b5b3ab0), lib/jetboothtile__ss_100C_1v60.lib (sha256 e0fecf2d7578) |
-| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-21 01:02 UTC on a2eade6 |
-| D | `make drive` | build/bench/drive.json of 2026-12-21 01:11 UTC on a2eade6 |
+| A | `signoff run signoff/corners.toml` | verdict OPEN, report of 2026-12-21 08:50 UTC on 6a362a2 |
+| C | `jetboothtile char --corners tt,ss` | lib/jetboothtile__tt_025C_1v80.lib (sha256 1d581834f65f), lib/jetboothtile__ss_100C_1v60.lib (sha256 214be99ab46b) |
+| K | `jetboothtile kit-point` | build/kit/kit_point.json of 2026-12-21 08:39 UTC on 6a362a2 |
+| D | `make drive` | build/bench/drive.json of 2026-12-21 08:53 UTC on 6a362a2 |
