@@ -54,6 +54,8 @@ times grew alike, so a CPU second on this machine is worth less when the host un
 | a later run, timed with `/usr/bin/time -v` | 3a3e584 | 8 | 18.3 | 102.7 | 72.5 | 23.6 |
 | with the row bench, timed with `/usr/bin/time -v` | d5f1049 | 8 | 21.2 | 112.3 | 76.8 | 25.3 |
 | BENC and BSEL redrawn, timed with `/usr/bin/time -v` | 6a362a2 | 8 | 21.8 | 115.8 | 79.4 | 26.3 |
+| with the NEG line bench, timed with `/usr/bin/time -v` | 59968de | 8 | 24.7 | 121.4 | 75.9 | 31.6 |
+| the same, under `taskset -c 0,1` | 59968de | 2 | 52.5 | 99.5 | 67.3 | 19.1 |
 
 Every run stays within both of the plan's bounds. This release's target of at most 95 CPU minutes
 (aim 85) for the three built cells held in the first run only, and `budget:cpu-minutes` stands in
@@ -107,25 +109,29 @@ CPU time a corner.
 
 ## The row redraw
 
-BENC and BSEL were redrawn for the row (BENC from 44 to 54 devices, BSEL from 23 to 25), and CI
-gained no step. Both runs are `.ci/run` on a clean clone of 6a362a2 with an empty HOME, timed with
-`/usr/bin/time -v`: on all 8 cores, and under `taskset -c 0,1`. The CPU minutes and core use are
-those of the 8-core run, as each step printed them.
+BENC and BSEL were redrawn for the row (BENC from 44 to 54 devices, BSEL from 23 to 25), and `make
+test` gained the NEG line bench before pytest. Both runs are `.ci/run` on a clean clone of 59968de
+with an empty HOME, timed with `/usr/bin/time -v`: on all 8 cores, and under `taskset -c 0,1`. The
+CPU minutes and core use are those of the 8-core run, as each step printed them.
 
 | step | CPU minutes | core use on 8 cores | wall minutes on 8 cores | wall minutes on 2 cores |
 |---|---|---|---|---|
-| Debian packages, the tool check, the Python environment and draw cells | 0.4 | 1.0 | 0.4 | TWO_SETUP |
-| `signoff extract` of the cells and of fa_1 and xor2_1 | 0.3 | 2.1 | 0.1 | TWO_EXTRACT |
-| characterise FA_X1, BENC and BSEL at tt and ss | 79.4 | 7.7 | 10.3 | TWO_CHAR |
-| kit cells beside the leaf cells (`make kit-point`) | 2.3 | 6.8 | 0.3 | TWO_KIT |
-| row bench and row timing (`make row`) | 3.1 | 2.0 | 1.6 | TWO_ROW |
-| pytest | 4.0 | 1.2 | 3.4 | TWO_PYTEST |
-| `signoff run signoff/corners.toml`, with its 3 fault copies | 26.3 | 4.7 | 5.7 | TWO_SIGNOFF |
-| whole run | 115.8 | 5.3 | 21.8 | TWO_WHOLE |
+| Debian packages, the tool check, the Python environment and draw cells | 0.4 | 1.0 | 0.4 | 0.5 |
+| `signoff extract` of the cells and of fa_1 and xor2_1 | 0.3 | 2.1 | 0.1 | 0.2 |
+| characterise FA_X1, BENC and BSEL at tt and ss | 75.9 | 6.6 | 11.5 | 33.8 |
+| kit cells beside the leaf cells (`make kit-point`) | 2.4 | 5.8 | 0.4 | 1.0 |
+| row bench and row timing (`make row`) | 2.6 | 2.0 | 1.3 | 1.4 |
+| NEG line bench (`make neg`), eight runs side by side | 4.3 | 6.0 | 0.7 | 2.1 |
+| pytest | 3.9 | 1.2 | 3.4 | 3.1 |
+| `signoff run signoff/corners.toml`, with its 3 fault copies | 31.6 | 4.6 | 6.8 | 10.4 |
+| whole run | 121.4 | 4.9 | 24.7 | 52.5 |
 
-Both bounds hold on 8 cores: 115.8 of the 200 CPU minutes, and 21.8 of the 50 minutes. TWO_SUMMARY
-The characterisation took 79.4 CPU minutes, against 76.8 in the run of d5f1049 with the cells as
-first drawn, and stays the largest step. This release's target of at most 95 CPU minutes is not met
+Both bounds hold on 8 cores: 121.4 of the 200 CPU minutes, and 24.7 of the 50 minutes. On 2 cores
+the run took 52.5 minutes and 99.5 CPU minutes at 1.9 cores, with 7.5 minutes left of the hour, and
+its characterisation took 67.3 CPU minutes and its sign-off 19.1. A clean clone of 6a362a2, the
+same cells without the NEG line bench in CI, took 115.8 CPU minutes and 21.8 minutes on 8 cores,
+with 79.4 CPU minutes of characterisation, because that step's CPU time moves with the host's load
+(see the run-to-run table). This release's target of at most 95 CPU minutes is not met
 (`budget:cpu-minutes` in signoff/pending).
 
 ## Projection for the leaf library
