@@ -548,12 +548,11 @@ BSEL's NEG pin drives only gates: one local inverter makes ``neg_n`` from NEG an
 exclusive-or forms ``pick = sel_n ^ NEG``, the Z transmission gate passes it to ``gated``, a pfet
 gated by Z holds ``gated`` high while Z is low, and one inverter drives PP, one stage fewer than
 before. BENC keeps its topology with wider pass devices, stronger B0 and B2 inverters, a two-finger
-x2_n stack and a three-finger X2 buffer. A reviewer, given the plan and this change and nothing
+x2_n stack and three-finger X and X2 buffers. A reviewer, given the plan and this change and nothing
 else, worked the row's worst case at ss and the NEG line case on the schematics with estimated
 drain areas and 1 fF a net, before either cell was drawn. The change then reviewed had a
-two-finger PP inverter, a 0.42 um hold pfet and a three-finger X buffer; as drawn, the PP
-inverter is one finger of 0.62/0.96 um, every upper-half pfet of BSEL is 0.96 um, and BENC's X
-buffer is two fingers.
+two-finger PP inverter and a 0.42 um hold pfet; as drawn, the PP inverter is one finger of
+0.62/0.96 um and every upper-half pfet of BSEL is 0.96 um.
 
 What held:
 

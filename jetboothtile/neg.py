@@ -10,16 +10,15 @@ from pathlib import Path
 
 from .cells import bsel
 from .char import corners
-from .drive import DriveError, batch, bench_arguments, bench_setup, read_measures
+from .drive import CORNERS, DriveError, batch, bench_arguments, bench_setup, read_measures
+from .row import LOAD_FF, SLEW_NS
 from .row import netlist as row_netlist
+from .row.bench import ramp_ns
 
 COMMAND = "python -m jetboothtile.neg"
-CORNERS = ("tt", "ss")
 
-# the row's ten select cells on one NEG line, each PP loaded as at the datasheets' table point
+# the row's ten select cells on one NEG line, each PP loaded and each select ramped as on the row bench
 CELLS = 10
-LOAD_FF = 8.847744
-SLEW_NS = 0.0531329
 # a two-finger inverter of BENC's select buffer sizes drives the line
 DRIVER_N = (2, 0.62)
 DRIVER_P = (2, 0.96)
@@ -47,14 +46,13 @@ class NegError(DriveError):
 def deck(models, netlist, corner, source, level):
     """One run: ten BSELs swap X and X2 together with NEG held at level, from an ideal source or the driver."""
     vdd = corner.vdd
-    ramp = SLEW_NS / 0.6
     ohms, femtofarads = row_netlist.segment()
     order = [port for port, _ in bsel.PORTS]
     lines = [f"* NEG line bench, {source} NEG at {level}, {corner.name}", f".lib {models} {corner.process}", ".option seed=1",
              f".include {netlist}", f".temp {corner.temperature:g}", "vvpwr vpwr 0 " + f"{vdd:g}",
              f"va a 0 {vdd:g}", "vam am 0 0", f"vz z 0 {vdd:g}", "vzn zn 0 0"]
     first, second = (value * 1e-9 for value in SWAP_NS)
-    ramp_s = ramp * 1e-9
+    ramp_s = ramp_ns() * 1e-9
     lines.append(f"vx x 0 pwl(0 {vdd:g} {first:g} {vdd:g} {first + ramp_s:g} 0 {second:g} 0 {second + ramp_s:g} {vdd:g})")
     lines.append(f"vx2 x2 0 pwl(0 0 {first:g} 0 {first + ramp_s:g} {vdd:g} {second:g} {vdd:g} {second + ramp_s:g} 0)")
     if source == "ideal":
